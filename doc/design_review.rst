@@ -1,0 +1,145 @@
+=====================
+gastack design review
+=====================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit was built, by reviewers who saw only
+the requirements and the plan. Each finding below was shown by a worked case,
+and the plan was changed as its fix says. The last column names the bench,
+row or run that covers it. Rows marked pending are listed in
+``signoff/pending`` until their part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Gate stress at +12 dBm, 1.98 V, NEG at -VDD: the p-well to deep n-well
+       capacitance makes the hot-end FET of the off TX shunt stack carry up to
+       half of the 1.35 V swing, so its gate reaches 2.21 to 2.43 V against
+       the 2.2 V limit. More FETs do not help.
+     - fatal
+     - NEG regulated at -0.78 VDD by the detector's REG threshold, which
+       gates the pump; compensation capacitance across the first two FETs of
+       each stack; shunt gate and body resistors of 100 kohm.
+     - Row gate_stress (stress bench, NEG at the deepest regulated level found
+       by the detector in the same deck, 1.98 V, every corner); project rows
+       on the REG window (det bench).
+   * - 2
+     - Pump with 2 ns of non-overlap: with both phases low both clamps
+       conduct, each flying capacitor loses about 0.24 V, and the no-load
+       level falls to about -0.87 VDD. Both phases high would join NEG to
+       ground.
+     - serious
+     - Dead time of the both-low kind, 0.2 to 1 ns at every corner; no-load
+       level of at least 0.93 VDD with PEN held high.
+     - Project rows dead_time and clock_frequency (osc bench) and
+       pump_no_load (pump bench), every corner.
+   * - 3
+     - Wake-up at ss_cold with R_EQ of 36 kohm, 56 pF of load and 5 uA of
+       detector current: the loaded floor is -0.84 VDD, so a trip at
+       -0.80 VDD takes 5.5 us and one past -0.88 VDD never fires.
+     - serious
+     - Two-sided ready window (-0.50 to -0.66 VDD) at least 0.06 VDD
+       shallower than REG in every sample; detector load on NEG at most
+       2 uA; 2 x 3 pF flying capacitors and R_EQ at most 20 kohm at 12 MHz.
+     - Rows wake_up (every corner) and wake_up_mismatch (10 samples at
+       ss_cold); project rows on the detector windows and its NEG current.
+   * - 4
+     - Any driver edge at 1.98 V: a blocking stacked pair leaves its middle
+       node one threshold past VSS, so the outer device sees 2.3 to 2.8 V, and
+       the sleep clamp's gate driven to VDD with NEG at -1.98 V sees 3.96 V.
+     - serious
+     - Keepers hold each blocking pair's middle node at VSS; each cascode
+       in a well tied to its own source; the clamp's gate never more than VDD
+       from its source.
+     - Project row device_voltage (devices bench: largest terminal-pair and
+       well-junction voltage of every driver, level shifter, pump and clamp
+       device over the whole-macro sequence at 1.98 V); dev_ratio of the drv
+       and pump benches.
+   * - 5
+     - Supply ramp with PD low or undriven: the flops start at random, so
+       READY can read 1 with NEG at 0 V and both arms can be on.
+     - serious
+     - Every state code reaches a safe state within four clocks; arm outputs
+       cross-gated so both arms can never be on; PD must be held high while
+       the supply ramps.
+     - Ramp bench (PD high and PD low); logic bench from random starts and
+       the reset test in Icarus (pending).
+   * - 6
+     - Mode change at 1.62 V with trip at -0.70 VDD and release at
+       -0.60 VDD: the hysteresis is smaller than the 0.25 V droop, so READY
+       can chatter.
+     - minor
+     - Release shallower than -0.45 VDD; droop measured from the shallowest
+       regulation level.
+     - Project rows rdy_release (det bench) and droop (system bench, every
+       corner).
+   * - 7
+     - Insertion loss at ss_hot: the off series stack loads ANT with about
+       100 fF and the on stack's wells add about 260 fF, about 0.39 dB
+       against 0.30 dB budgeted.
+     - minor
+     - Budget re-split: on-resistance at most 10 ohm, 0.20 dB for pads and
+       off branches, 0.25 dB for the on stack's wells.
+     - Row insertion_loss (rf bench, every corner); the model's terms
+       (pending).
+   * - 8
+     - CI time: whole-macro transients over 6 us with a 10 ps maximum step
+       reach about 600,000 points a run.
+     - serious
+     - RF tones gated to windows of at most 30 ns; no global maximum step.
+     - CI wall time and the slowest bench's run time, recorded in the README.
+   * - 9
+     - A row with samples and no corners runs at typical alone, so wake-up
+       over mismatch at ss_cold was never run.
+     - serious
+     - wake_up and ready_loss each split into a row at every corner and a row
+       with 10 samples.
+     - Rows wake_up_mismatch (ss_cold) and ready_loss_mismatch (tt).
+   * - 10
+     - P1dB was claimed above +25 dBm; forward bias of the on stack's deep
+       n-well and hot-end body junction sets it near +21 dBm.
+     - minor
+     - Estimate corrected; the +14 dBm row holds with margin.
+     - Row input_p1db (p1db bench, every corner).
+
+2 Second review
+===============
+
+A second reading of the plan raised the cases below. Each is kept with the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - Fix
+     - Test or run
+   * - 11
+     - READY rises for the old mode after TXEN has changed, because the
+       change is taken up only at the next settled state and READY stays high
+       through the synchroniser's clocks. The radio then drives +12 dBm into
+       an open TX path, and an off gate can reach 2.4 V at 1.98 V.
+     - READY is forced low combinationally whenever the TXEN pin differs
+       from the settled mode. TX may be driven only while READY is high.
+     - System bench (a TXEN change after READY); TXEN edges during wake and
+       during the break in the logic bench (pending).
+   * - 12
+     - The pump phases had no defined idle state. Parked both low, the
+       flying nodes discharge between bursts, and the next phase lifts one
+       above VSS, so a transfer device sees 2.1 V to NEG.
+     - PEN low holds PH1 and PH2 complementary, one high and one low. The
+       clock is gated through a latch ahead of the non-overlap loop, so no
+       phase is cut short.
+     - Osc bench figure park_fault; the whole-macro benches run the pump in
+       bursts.

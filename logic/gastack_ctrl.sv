@@ -1,0 +1,155 @@
+// ------------------------------------------------------------------
+// gastack_ctrl.sv   mode sequencer of the antenna switch
+// ------------------------------------------------------------------
+
+module gastack_ctrl (
+    input  logic CLK,
+    input  logic PD,
+    input  logic TXEN,
+    input  logic RDY,
+    input  logic REG,
+    output logic EN,
+    output logic PEN,
+    output logic SLEEP,
+    output logic AON,
+    output logic AOFF,
+    output logic BON,
+    output logic BOFF,
+    output logic READY
+);
+
+    localparam logic [2:0] WAKE   = 3'b000;
+    localparam logic [2:0] SETTLE = 3'b001;
+    localparam logic [2:0] ACTIVE = 3'b011;
+    localparam logic [2:0] BREAK  = 3'b010;
+
+    localparam logic [2:0] SETTLE_LAST = 3'd5;  // six clocks in SETTLE
+    localparam logic [2:0] BREAK_LAST  = 3'd3;  // four clocks in BREAK
+
+    logic [1:0] rdy_sync, reg_sync, txen_sync;
+    logic       rdy, regulated, txen;
+
+    logic [2:0] state, state_next;
+    logic [2:0] count, count_next;
+    logic       tx, tx_next;
+
+    logic       a_on, a_off, b_on, b_off, pump, settled;
+    logic       a_on_next, a_off_next, b_on_next, b_off_next, settled_next;
+
+    // Asynchronous controls
+    // The clock exists only while EN is high, so EN and SLEEP follow PD directly.
+    assign EN    = ~PD;
+    assign SLEEP = PD;
+
+    // Synchronisers
+    always_ff @(posedge CLK or posedge PD) begin
+        if (PD) begin
+            rdy_sync  <= 2'b00;
+            reg_sync  <= 2'b00;
+            txen_sync <= 2'b00;
+        end else begin
+            rdy_sync  <= {rdy_sync[0], RDY};
+            reg_sync  <= {reg_sync[0], REG};
+            txen_sync <= {txen_sync[0], TXEN};
+        end
+    end
+
+    assign rdy       = rdy_sync[1];
+    assign regulated = reg_sync[1];
+    assign txen      = txen_sync[1];
+
+    // Next state
+    // Every code outside the four states, and any state once the rail is lost,
+    // returns to WAKE, where both arms are off and READY is low.
+    always_comb begin
+        state_next = WAKE;
+        count_next = 3'd0;
+        tx_next    = tx;
+
+        case (state)
+            WAKE: begin
+                if (rdy) begin
+                    state_next = SETTLE;
+                    tx_next    = txen;
+                end
+            end
+
+            SETTLE: begin
+                if (rdy && count >= SETTLE_LAST) begin
+                    state_next = ACTIVE;
+                end else if (rdy) begin
+                    state_next = SETTLE;
+                    count_next = count + 3'd1;
+                end
+            end
+
+            ACTIVE: begin
+                if (rdy && txen != tx) begin
+                    state_next = BREAK;
+                end else if (rdy) begin
+                    state_next = ACTIVE;
+                end
+            end
+
+            BREAK: begin
+                if (rdy && count >= BREAK_LAST) begin
+                    state_next = SETTLE;
+                    tx_next    = ~tx;
+                end else if (rdy) begin
+                    state_next = BREAK;
+                    count_next = count + 3'd1;
+                end
+            end
+
+            default: ;
+        endcase
+    end
+
+    // Arm decode
+    // The arm that is on leaves through the ground state during BREAK.
+    always_comb begin
+        a_on_next  = (state_next == SETTLE || state_next == ACTIVE) &&  tx_next;
+        b_on_next  = (state_next == SETTLE || state_next == ACTIVE) && !tx_next;
+        a_off_next = !a_on_next && !(state_next == BREAK &&  tx_next);
+        b_off_next = !b_on_next && !(state_next == BREAK && !tx_next);
+        settled_next = state_next == ACTIVE && txen == tx_next;
+    end
+
+    // State and registered outputs
+    // Reset by PD puts both arms in the ground state and stops the pump.
+    always_ff @(posedge CLK or posedge PD) begin
+        if (PD) begin
+            state   <= WAKE;
+            count   <= 3'd0;
+            tx      <= 1'b0;
+            a_on    <= 1'b0;
+            a_off   <= 1'b0;
+            b_on    <= 1'b0;
+            b_off   <= 1'b0;
+            pump    <= 1'b0;
+            settled <= 1'b0;
+        end else begin
+            state   <= state_next;
+            count   <= count_next;
+            tx      <= tx_next;
+            a_on    <= a_on_next;
+            a_off   <= a_off_next;
+            b_on    <= b_on_next;
+            b_off   <= b_off_next;
+            pump    <= !regulated;
+            settled <= settled_next;
+        end
+    end
+
+    // Outputs
+    // Cross-gated so that no register state, even a random one at power-up,
+    // turns both arms on. READY drops at once when TXEN leaves the settled
+    // mode, ahead of the synchroniser, so TX is never driven into the shunt.
+    assign AON   = a_on & ~b_on;
+    assign BON   = b_on & ~a_on;
+    assign AOFF  = a_off;
+    assign BOFF  = b_off;
+    assign PEN   = pump;
+    assign READY = settled & ~(TXEN ^ tx);
+
+endmodule
