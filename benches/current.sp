@@ -1,7 +1,7 @@
 * current: supply current asleep and active
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack.spice
-.param vdd = 1.8
+* vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Sequence
@@ -23,7 +23,10 @@ vtxen txen_s 0 {vdd}
 .include include/macro_ports.spice
 
 * A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire.
+* controller's clock edges, and its flops misfire (design note 1.2). The
+* devices deck also tightens chgtol (design note 1.9), which doubles the
+* run time; here the sequence is checked by this deck's own figures,
+* which a misfire upsets.
 .option trtol=1
 .tran 1n 12u
 .save i(vsupply) v(xdut.pen) v(vdd_s)

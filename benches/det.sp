@@ -4,7 +4,7 @@ gastack_det testbench: thresholds, hysteresis and current
 * ------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack_det.spice
-.param vdd=1.8
+* vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Schedule (us)

@@ -196,6 +196,11 @@ def main(argv):
     print(f"dev_peak_v = {peak:.4f}")
     print(f"dev_ratio = {peak / vdd:.4f}")
     print(f"worst device: {path} {pair}")
+    if "time" in waves:
+        first, second = pair.split("-")
+        nodes = dict(next(entry[3] for entry in found if entry[0] == path), substrate="0")
+        swing = numpy.abs(waves.get(nodes[first], 0) - waves.get(nodes[second], 0))
+        print(f"worst at: {waves['time'][int(numpy.argmax(swing))] * 1e6:.4f} us")
 
 
 if __name__ == "__main__":

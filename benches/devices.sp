@@ -1,7 +1,7 @@
 * devices: device voltages of the bias blocks over a whole sequence
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack.spice
-.param vdd = 1.98
+* vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Sequence
@@ -23,9 +23,11 @@ vtxen txen_s 0 pwl(0 {vdd} {t_change} {vdd} {t_change + t_edge} 0 {t_back} 0 {t_
 
 .include include/macro_ports.spice
 
-* A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire.
-.option trtol=1
+* A tight truncation error on small charges: a flop's inner nodes hold a
+* few fC, under ngspice's default chgtol of 10 fC, so at the defaults the
+* time step runs through the controller's clock edges and its flops
+* misfire (design notes 1.2 and 1.9).
+.option trtol=1 chgtol=1e-16
 .tran 1n 4.8u
 
 .control

@@ -6,7 +6,7 @@ gastack_drv bench: mode sequence into a lumped switch-core load
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
 
-.param vdd=1.8
+* vdd is set by signoff for each corner and supply.
 .param vneg={-0.78*vdd}
 
 * ------------------------------------------------------------------

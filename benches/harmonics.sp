@@ -7,7 +7,7 @@ gastack core second and third harmonics at +10 dBm into TX
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
 
-.param vdd=1.8
+* vdd is set by signoff for each corner and supply.
 .param a_on      = 1
 .param neg_level    = {-0.78*vdd}
 .param freq   = 2.45e9

@@ -7,7 +7,7 @@ gastack core input P1dB of the TX path at 2.45 GHz
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
 
-.param vdd=1.8
+* vdd is set by signoff for each corner and supply.
 .param a_on      = 1
 .param neg_level   = {-0.50*vdd}
 .param freq  = 2.45e9
@@ -92,8 +92,9 @@ end
 
 * input power 1 dB below the small-signal gain, interpolated
 * Where the gain has not fallen by 1 dB when the sweep ends, whether at its
-* top or at a run that stalled, only a lower bound is known. It is printed
-* as p1db_above_dbm, and p1db_dbm is left out.
+* top or at a run that stalled, only a lower bound is known: the highest
+* level whose run completed. p1db_dbm is then that bound, which is below
+* the true compression point, and p1db_above_dbm = 1 says so.
 let target = gain_db[0] - 1
 let found = 0
 let reached = 0
@@ -110,11 +111,13 @@ while level < nlevel
   let level = level + 1
 end
 if found = 1
-  print p1db_dbm
+  let p1db_above_dbm = 0
 else
-  let p1db_above_dbm = reached
-  print p1db_above_dbm
+  let p1db_dbm = reached
+  let p1db_above_dbm = 1
 end
+print p1db_dbm
+print p1db_above_dbm
 .endc
 
 .end

@@ -6,7 +6,7 @@ gastack_pump bench: start-up, load, no-load level and sleep clamp
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_pump.spice
 
-.param vdd=1.8
+* vdd is set by signoff for each corner and supply.
 
 * ------------------------------------------------------------------
 * Supplies

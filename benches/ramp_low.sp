@@ -1,7 +1,7 @@
 * ramp_low: supply ramp with PD held low
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack.spice
-.param vdd = 1.8
+* vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Stimulus
@@ -17,7 +17,10 @@ vpd pd_s 0 0
 .include include/ramp_ports.spice
 
 * A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire.
+* controller's clock edges, and its flops misfire (design note 1.2). The
+* devices deck also tightens chgtol (design note 1.9), which doubles the
+* run time; here the sequence is checked by this deck's own figures,
+* which a misfire upsets.
 .option trtol=1
 .tran 1n {t_end}
 .save v(ready) v(xdut.ga) v(xdut.gb) v(xdut.rdy)

@@ -4,7 +4,7 @@
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
 .include ../cells/gastack_core.spice
-.param vdd = 1.8
+* vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Circuit
@@ -39,6 +39,21 @@ rboff  boff_s boff 500
 xdrva  vdd 0 neg aon aoff ga ba gastack_drv
 xdrvb  vdd 0 neg bon boff gb bb gastack_drv
 
+* Shifter latches
+* The latch in gastack_shift has no DC path from its input, so an operating
+* point cannot find its state, and each AC run would take whichever state
+* the solver reached first. It is set as the last input edge would have
+* left it, with NEG at the held level.
+.nodeset v(xdrva.xls.x1)={tx_mode > 0.5 ? neg_hold : 0} v(xdrva.xls.x2)={tx_mode > 0.5 ? 0 : neg_hold}
+.nodeset v(xdrvb.xls.x1)={tx_mode > 0.5 ? 0 : neg_hold} v(xdrvb.xls.x2)={tx_mode > 0.5 ? neg_hold : 0}
+* The shifter outputs and the arm lines are set too, so that Newton reaches
+* the state from its first guess: the gmin stepping that follows a failed
+* first attempt loses the nodeset and may settle in the other state.
+.nodeset v(xdrva.ndb)={tx_mode > 0.5 ? 0 : neg_hold} v(xdrva.nd)={tx_mode > 0.5 ? neg_hold : 0}
+.nodeset v(xdrvb.ndb)={tx_mode > 0.5 ? neg_hold : 0} v(xdrvb.nd)={tx_mode > 0.5 ? 0 : neg_hold}
+.nodeset v(ga)={tx_mode > 0.5 ? vdd : neg_hold} v(ba)={tx_mode > 0.5 ? 0 : neg_hold}
+.nodeset v(gb)={tx_mode > 0.5 ? neg_hold : vdd} v(bb)={tx_mode > 0.5 ? neg_hold : 0}
+
 * Ports and pads, the driven port following the mode
 vtx    tx_s   0 dc 0 ac {tx_mode}
 vant   ant_s  0 dc 0 ac {1 - tx_mode}
@@ -60,10 +75,14 @@ let supply = v(vdd)[0]
 let half = supply/2
 meas tran neg_ready find v(neg) when v(rdy)=$&half rise=1
 meas tran neg_regulated find v(neg) when v(reg)=$&half rise=1
+* Each level is held 10 mV past its trip, where the detector has one
+* state; at the trip itself the operating point has no unique solution.
+let neg_ready_held = neg_ready - 10m
+let neg_regulated_held = neg_regulated - 10m
 
 * Loss of both paths with NEG held at each level
 alterparam ramp_depth = 0
-alterparam neg_hold = $&neg_ready
+alterparam neg_hold = $&neg_ready_held
 alterparam tx_mode = 1
 reset
 ac lin 1 2.45e9 2.45e9
@@ -73,7 +92,7 @@ reset
 ac lin 1 2.45e9 2.45e9
 let rx_ready = -db(2*v(rx))
 
-alterparam neg_hold = $&tran1.neg_regulated
+alterparam neg_hold = $&tran1.neg_regulated_held
 alterparam tx_mode = 1
 reset
 ac lin 1 2.45e9 2.45e9

@@ -7,7 +7,7 @@ gastack core insertion loss and isolation at 2.45 GHz
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
 
-.param vdd=1.8
+* vdd is set by signoff for each corner and supply.
 .param neg_level    = {-0.50*vdd}
 .param txmode = 1
 .param a_on   = {txmode}

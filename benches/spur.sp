@@ -1,7 +1,7 @@
 * spur: pump clock lines at ANT with no RF
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack.spice
-.param vdd = 1.8
+* vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Sequence
@@ -22,7 +22,10 @@ vtxen txen_s 0 {vdd}
 .include include/macro_ports.spice
 
 * A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire.
+* controller's clock edges, and its flops misfire (design note 1.2). The
+* devices deck also tightens chgtol (design note 1.9), which doubles the
+* run time; here the sequence is checked by this deck's own figures,
+* which a misfire upsets.
 .option trtol=1
 .param t_step  = 0.5n
 .param t_start = 1.2u

@@ -6,18 +6,18 @@ gastack core gate stress at +12 dBm into TX
 .include ../cells/gastack_core.spice
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
-.include ../cells/gastack_det.spice
 
-.param vdd=1.8
+* vdd is set by signoff for each corner and supply.
 .param a_on      = 1
-.param neg_level  = 0
-.param ramp_depth = {-0.95*vdd}
-.param t_ramp     = 17u
+* NEG is held at -0.84 VDD, the deepest level the regulation loop may
+* reach: the whole-macro row regulation_depth bounds it there, since the
+* pump runs on for the synchroniser's clocks after REG trips near
+* -0.77 VDD.
+.param neg_level  = {-0.84*vdd}
 .param freq  = 2.45e9
 .param pin   = 12
 .param amp   = {sqrt(8*50*1e-3*pwr(10, pin/10))}
 .param tramp = 2n
-.param tone  = 0
 .param tstop = {tramp + 16/freq}
 
 * ==================================================================
@@ -25,26 +25,15 @@ gastack core gate stress at +12 dBm into TX
 * ==================================================================
 Vvdd  vdd 0 {vdd}
 Vvss  vss 0 0
-Vneg  neg_s 0 pwl(0 {neg_level} 1u {neg_level} {1u + t_ramp} {neg_level + ramp_depth})
+Vneg  neg_s 0 {neg_level}
 Rneg  neg_s neg 100
 .include include/arms.spice
 
 * ==================================================================
-* Detector
-* ==================================================================
-* A first run ramps NEG slowly and takes the regulation level from REG,
-* the deepest level the pump is let go to. The tone run then holds NEG
-* there.
-Ren   vdd en 1k
-Xdet  vdd 0 neg en rdy reg gastack_det
-Xrdy  0 rdy vdd 0 0 vdd vdd rdy_q sky130_fd_sc_hd__dfrtp_1
-Xreg  0 reg vdd 0 0 vdd vdd reg_q sky130_fd_sc_hd__dfrtp_1
-
-* ==================================================================
 * Ports and pads
 * ==================================================================
-* available power pin from 50 ohm, ramped over tramp, in the tone run only
-Btx   tx_src 0 v = tone*amp*min(time/tramp, 1)*sin(2*pi*freq*time)
+* available power pin from 50 ohm, ramped over tramp
+Btx   tx_src 0 v = amp*min(time/tramp, 1)*sin(2*pi*freq*time)
 Rtx   tx_src tx  50
 Rant  ant    0   50
 Rrx   rx     0   50
@@ -74,18 +63,7 @@ set sources = ( xdut.txser_n1 xdut.txser_n2 xdut.txser_n3 xdut.txser_n4 tx
 save tx rx ant vss $gates xdut.txser_n1 xdut.txser_n2 xdut.txser_n3 xdut.txser_n4
 + xdut.rxsh_n1 xdut.rxsh_n2 xdut.rxsh_n3 xdut.rxsh_n4
 + xdut.rxser_n1 xdut.rxser_n2 xdut.rxser_n3 xdut.rxser_n4
-+ xdut.txsh_n1 xdut.txsh_n2 xdut.txsh_n3 xdut.txsh_n4 neg reg vdd
-
-* regulation level
-tran 20n 18u
-let half = v(vdd)[0]/2
-meas tran neg_regulated find v(neg) when v(reg)=$&half rise=1
-let regulated_ratio = -neg_regulated/v(vdd)[0]
-print regulated_ratio
-alterparam ramp_depth = 0
-alterparam neg_level = $&neg_regulated
-alterparam tone = 1
-reset
++ xdut.txsh_n1 xdut.txsh_n2 xdut.txsh_n3 xdut.txsh_n4 neg vdd
 
 * tone run, 10 ps steps at most
 tran 2p $&tstop 0 10p

@@ -1,7 +1,7 @@
 * system: whole macro from power-down through TX, a mode change and RX
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack.spice
-.param vdd = 1.8
+* vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Sequence
@@ -24,7 +24,10 @@ vtxen txen_s 0 pwl(0 {vdd} {t_txen} {vdd} {t_txen + t_edge} 0)
 .include include/macro_ports.spice
 
 * A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire.
+* controller's clock edges, and its flops misfire (design note 1.2). The
+* devices deck also tightens chgtol (design note 1.9), which doubles the
+* run time; here the sequence is checked by this deck's own figures,
+* which a misfire upsets.
 .option trtol=1
 .tran 1n {t_rx + t_tone}
 .save v(ready) v(ant) v(rx) v(xdut.neg)

@@ -29,9 +29,10 @@ row or run that covers it. Rows marked pending are listed in
      - NEG regulated at -0.78 VDD by the detector's REG threshold, which
        gates the pump; compensation capacitance across the first two FETs of
        each stack; shunt gate and body resistors of 100 kohm.
-     - Row gate_stress (stress bench, NEG at the deepest regulated level found
-       by the detector in the same deck, 1.98 V, every corner); project rows
-       on the REG window (det bench).
+     - Row gate_stress (stress bench, NEG held at -0.84 VDD, 1.98 V, every
+       corner); project row regulation_depth (system bench: the deepest NEG
+       of the whole macro while it regulates is at most 0.84 VDD); project
+       rows on the REG window (det bench).
    * - 2
      - Pump with 2 ns of non-overlap: with both phases low both clamps
        conduct, each flying capacitor loses about 0.24 V, and the no-load

@@ -18,10 +18,11 @@ module gastack_ctrl (
     output logic READY
 );
 
-    localparam logic [2:0] WAKE   = 3'b000;
-    localparam logic [2:0] SETTLE = 3'b001;
-    localparam logic [2:0] ACTIVE = 3'b011;
-    localparam logic [2:0] BREAK  = 3'b010;
+    // Two bits, so every code is a state
+    localparam logic [1:0] WAKE   = 2'b00;
+    localparam logic [1:0] SETTLE = 2'b01;
+    localparam logic [1:0] ACTIVE = 2'b11;
+    localparam logic [1:0] BREAK  = 2'b10;
 
     localparam logic [2:0] SETTLE_LAST = 3'd5;  // six clocks in SETTLE
     localparam logic [2:0] BREAK_LAST  = 3'd3;  // four clocks in BREAK
@@ -29,11 +30,11 @@ module gastack_ctrl (
     logic [1:0] rdy_sync, reg_sync, txen_sync;
     logic       rdy, regulated, txen;
 
-    logic [2:0] state, state_next;
+    logic [1:0] state, state_next;
     logic [2:0] count, count_next;
     logic       tx, tx_next;
 
-    logic       a_on, a_off, b_on, b_off, pump, settled;
+    logic       a_on, a_off, b_on, b_off, settled;
     logic       a_on_next, a_off_next, b_on_next, b_off_next, settled_next;
 
     // Asynchronous controls
@@ -59,8 +60,8 @@ module gastack_ctrl (
     assign txen      = txen_sync[1];
 
     // Next state
-    // Every code outside the four states, and any state once the rail is lost,
-    // returns to WAKE, where both arms are off and READY is low.
+    // Any state returns to WAKE once the rail is lost, and so does a code
+    // the source does not list, where both arms are off and READY is low.
     always_comb begin
         state_next = WAKE;
         count_next = 3'd0;
@@ -116,7 +117,7 @@ module gastack_ctrl (
     end
 
     // State and registered outputs
-    // Reset by PD puts both arms in the ground state and stops the pump.
+    // Reset by PD puts both arms in the ground state.
     always_ff @(posedge CLK or posedge PD) begin
         if (PD) begin
             state   <= WAKE;
@@ -126,7 +127,6 @@ module gastack_ctrl (
             a_off   <= 1'b0;
             b_on    <= 1'b0;
             b_off   <= 1'b0;
-            pump    <= 1'b0;
             settled <= 1'b0;
         end else begin
             state   <= state_next;
@@ -136,7 +136,6 @@ module gastack_ctrl (
             a_off   <= a_off_next;
             b_on    <= b_on_next;
             b_off   <= b_off_next;
-            pump    <= !regulated;
             settled <= settled_next;
         end
     end
@@ -149,7 +148,10 @@ module gastack_ctrl (
     assign BON   = b_on & ~a_on;
     assign AOFF  = a_off;
     assign BOFF  = b_off;
-    assign PEN   = pump;
+    // PEN is the synchronised REG without a further register: each clock of
+    // delay lets the pump carry NEG about 0.02 VDD past the regulation trip.
+    // The oscillator's latch takes it up only between clock edges.
+    assign PEN   = ~(regulated | PD);
     assign READY = settled & ~(TXEN ^ tx);
 
 endmodule

@@ -8,7 +8,9 @@ set out     $::env(OUT)
 
 read_liberty -lib $liberty
 read_verilog -sv logic/gastack_ctrl.sv
-synth -top gastack_ctrl -flatten
+# No FSM extraction: recoding the state register to one-hot would leave codes
+# from which the default branch cannot recover.
+synth -top gastack_ctrl -flatten -nofsm
 
 # Cell mapping
 # Low-power and clock cells are kept out of the random logic

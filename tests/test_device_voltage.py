@@ -56,6 +56,15 @@ class DeviceVoltage(unittest.TestCase):
         self.assertAlmostEqual(figure(done.stdout, "dev_ratio"), 2.4 / 1.8, places=3)
         self.assertIn("xdrv.xmn1 g-s", done.stdout)
 
+    def test_time_of_worst(self):
+        # The 2.4 V peak is at the second point, 1 ns; a later, smaller swing
+        # must not move it
+        waves = {"time": [0, 1e-9, 2e-9, 3e-9], "vdd": [1.8] * 4, "neg": [0, -0.6, 0, -0.3],
+                 "in": [0, 1.8, 0, 1.8], "out": [0, 0.9, 0, 0.9]}
+        done = run(waves)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("worst at: 0.0010 us", done.stdout)
+
     def test_sign_of_swing(self):
         # A negative excursion counts as much as a positive one
         up = figure(run(self.waves(out=[0, 0, 0], neg=[0, -1.0, 0])).stdout, "dev_peak_v")

@@ -66,3 +66,56 @@ give the latch nodes a nodeset that matches the last input edge. In the
 whole macro the latch is set by real edges after PD is released. The
 latch holding its state only as long as nothing upsets it is an open
 point of the level shifter, listed in ``signoff/pending``.
+
+1.6 Nodeset lost to gmin stepping
+---------------------------------
+
+In the full sign-off run the ready bench gave a loss 24 dB higher at the
+ready level than at regulation at ss_hot, and at six of ten mismatch
+samples at tt. The bench had drivers but no nodeset for their shifter
+latches, and where ngspice's first Newton attempt failed, the dynamic gmin
+stepping that followed settled a latch in the other state: the on arm's
+body went to NEG. The ready bench and ``benches/include/arms.spice`` now
+set the latch nodes, the shifter outputs and the arms' gate and body
+lines, from which Newton converges at once (no gmin stepping in a sweep
+of NEG from -0.85 V to -1.2 V at ss_hot). The ready bench also holds NEG
+10 mV past each trip, where the detector has a single state.
+
+1.7 Supply parameter overridden in the decks
+--------------------------------------------
+
+Each deck set a default ``vdd`` of 1.8 V (1.98 V for the devices deck).
+signoff writes its own ``vdd`` for the corner, but ngspice kept the
+deck's value in some runs and after ``reset`` in others: the wake run at
+ff_hot simulated 1.8 V, and the ready bench took its trips at 1.62 V at
+ss_hot and then measured the loss at 1.8 V. The decks no longer set
+``vdd``; signoff's value is the only one.
+
+1.8 One-hot recoding of the controller's state
+----------------------------------------------
+
+At ff_hot the wake run never raised READY: RDY was high from 0.7 us, the
+clock ran and PEN followed REG, but both arms stayed in the ground state
+to the end of the run. Yosys's FSM pass had recoded the state register as
+one-hot in four flops. In that code a state with no flop set has no way
+back, since the default branch that returns every code to WAKE does not
+survive the recoding. ``logic/synth.tcl`` now runs ``synth`` with
+``-nofsm``, which keeps the two-bit code of the source, in which all four
+codes are states.
+
+1.9 Flops flipping a step after the clock edge
+----------------------------------------------
+
+In the devices run at tt and 1.98 V the change from RX back to TX ended in
+RX again. At the last clock of the break, the count flops moved tx_next 0.7
+ns after the edge, and ngspice's next time step was 23 ns long. At the
+end of that step the tx and BOFF flops had flipped with CLK steady high,
+and the next edge took the toggled tx back to RX. A gate-level run of the
+same netlist in Icarus with the kit's cell models made the change
+correctly. Gear integration in place of the trapezoidal rule did not
+help: the count flops then lost a bit with CLK low, and one inner node
+of a flop stood at 2.5 V. The cause is the charge tolerance of the time
+step control. A flop's inner nodes hold a few fC, less than ngspice's
+default chgtol of 10 fC, so their charge error never limits the step.
+The whole-macro decks now set chgtol to 0.1 fC, with trtol 1 and the
+trapezoidal rule.

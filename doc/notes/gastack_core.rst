@@ -90,6 +90,12 @@ ss_cold    1.007    42.3     2.002        not measured -50.1     -72.9
 ff_hot     0.934    43.1     2.006        36.2         -53.6     -73.9
 ========== ======== ======== ============ ============ ========= =========
 
+These are the block's first runs, with a p1db sweep that went past +30 dBm.
+The p1db bench in the sign-off configuration now stops at +24 dBm, the
+highest level at which every corner's tone run completes, and prints that
+level as a lower bound where the gain has not fallen by 1 dB (section 7).
+The README gives the figures of the sign-off run.
+
 The largest gate voltage at 1.98 V belongs to an on FET of the TX series
 stack, whose gate sits at VDD. The hottest off FET is the port-end FET of
 the TX shunt stack, at 1.95 V (tt) to 1.97 V (ss_hot and ss_cold).
@@ -146,9 +152,11 @@ and reltol 1e-2, which moves the small-signal gain by under 0.002 dB.
 
 P1dB not measured at ss_cold. The p-well diodes are still sidewall-heavy,
 and at ss_cold the +26 dBm tone run stops at the TX shunt hot-end p-well.
-Up to +24 dBm the gain stayed within 0.05 dB of its small-signal value. The bench
-ends its sweep at the first run that stops or needs more than 20000 points,
-and prints no figure.
+Up to +24 dBm the gain stayed within 0.05 dB of its small-signal value. The
+bench sweeps 0 to +24 dBm and ends at the first run that stops or needs
+more than 20000 points. Where the gain has not fallen by 1 dB by then, it
+prints the highest completed level as p1db_dbm with p1db_above_dbm = 1,
+which marks the figure as a lower bound.
 
 Stepped burst in one run. A single transient with 2 dB steps every 16
 cycles crawled at the +20 dBm step for the same reason. The bench now runs

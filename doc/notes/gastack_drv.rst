@@ -89,7 +89,12 @@ drv_static_ua  1.8        10.6       10.1       14.7       see section 5
 dev_ratio      1.053      1.050      1.066      1.072      see section 5
 ============== ========== ========== ========== ========== ====================
 
-The ff_hot column was run before the deck selected the Sparse solver.
+The ff_hot column was run before the deck selected the Sparse solver. The
+table was taken before the well-diode change of the top-level note
+(gastack.rst, 1.1) and the stronger N2 gate hold below. After both, the
+same bench at tt (schematic) gives g_on_v 1.80 V, g_gnd_v 6 uV, g_off_v
+-1.404 V, settle_ns 111, drv_static_ua 0.10 and dev_ratio 1.058, the
+largest pair being the shifter input against its inverted copy.
 
 4 Design failures
 -----------------
@@ -110,6 +115,12 @@ stages 12 to 17 % beyond the rails, from gate-drain feed-through of the
 fast mode edges onto weakly driven nodes. Small capacitors on the stack
 nodes, shorter delay devices with larger load capacitors and a stronger
 driver on the shifter input brought this to about 5 %.
+
+The whole-macro devices run at 1.98 V found the ground-gate node GN of
+N2 0.21 V below VSS, with the pfet above it at VDD: 2.19 V across one
+device. GN was held by minimum nfets while G fell to NEG through N2's
+24 um of gate. The three pull-downs are now 2 um wide and GN carries
+200 fF of MIM capacitance to VSS.
 
 5 Open items
 ------------
