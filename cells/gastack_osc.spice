@@ -97,7 +97,8 @@ XMN24 CLK           clock_out_bar VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=
 * PEN is held by a latch that is opaque while clock is high. A change
 * launched by a CLK rising edge is therefore taken at the next rising
 * edge, and no phase is cut short. The latch clock leads CLK by the
-* output buffer, which is the hold margin against the PEN flop.
+* output buffer, which is the hold margin against the controller flop
+* whose output sets PEN.
 XMN30 pen_bar         PEN   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ logic only
 XMP30 pen_bar         PEN   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ logic only
 XMN31 latch_clock_bar clock VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ logic only

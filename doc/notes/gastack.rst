@@ -100,8 +100,10 @@ to the end of the run. Yosys's FSM pass had recoded the state register as
 one-hot in four flops. In that code a state with no flop set has no way
 back, since the default branch that returns every code to WAKE does not
 survive the recoding. ``logic/synth.tcl`` now runs ``synth`` with
-``-nofsm``, which keeps the two-bit code of the source, in which all four
-codes are states.
+``-nofsm``, and the state register is declared with two bits, so that the
+mapped register is the source's code and every one of its four codes is a
+state. The change of PEN to the synchroniser's output, one register
+earlier, was made at the same time (regulation_depth, README).
 
 1.9 Flops flipping a step after the clock edge
 ----------------------------------------------
@@ -119,3 +121,23 @@ step control. A flop's inner nodes hold a few fC, less than ngspice's
 default chgtol of 10 fC, so their charge error never limits the step.
 The whole-macro decks now set chgtol to 0.1 fC, with trtol 1 and the
 trapezoidal rule.
+
+1.10 A wake run that never leaves its start (open)
+-------------------------------------------------
+
+In the sign-off run, the wake deck at ss_cold with mismatch sample 3 hung:
+the operating point converged at once, with no gmin or source stepping,
+but the transient did not reach 0.2 ns in two and a half minutes of CPU,
+where the other samples pass 0.1 us in 6 s. A tighter minimum step
+(delmin 1e-14) gave no "timestep too small" report, and neither a loose
+truncation error (trtol 7), Gear integration, KLU, nor ngspice without the
+HSPICE compatibility mode got it going; the process stays busy. Its
+operating point put arm A's body line at 0.43 V: in sleep NEG is clamped
+to VSS, so neither body device of a driver conducts and the line floats on
+leakage. A nodeset holding both body lines at 0 V did not remove the hang. In the
+previous sign-off run, with an older controller netlist, sample 2 hung the
+same way. The ramp_high deck at ss_cold also crawled near 1.75 us of its
+2.5 us, in the sign-off run and in a copy run in 50 ns pieces, but it
+finished in 49 minutes. The cause of the hang is not found. The row
+wake_up_mismatch stays in ``signoff/pending`` with the figures of the
+other nine samples.

@@ -61,9 +61,9 @@ The sizes that set the figures are given in the following table.
 ====================  ================================  ==========================================
 Part                  Size                              Reason
 ====================  ================================  ==========================================
-lower leg             14 x 0.35/98.11 um res_high_po    1.38 Mohm, sets the RDY tap
+lower leg             14 x 0.35/97.50 um res_high_po    1.37 Mohm, sets the RDY tap
 between the taps      2 x 0.35/108.47 um                218 kohm, spaces the two trips
-upper leg             6 x 0.35/102.2 um                 616 kohm, sets the REG tap
+upper leg             6 x 0.35/103.6 um                 625 kohm, sets the REG tap
 RDY hysteresis        2 x 0.35/92.71 um                 186 kohm, release near -0.39 VDD
 REG hysteresis        0.35/7.28 um                      8 kohm, about 25 mV at tt
 first stage           nfet_01v8_lvt 0.5/6, pfet lvt     trip near 0.40 VDD, 0.7 uA at tt
@@ -95,6 +95,17 @@ ss_cold  0.582     0.390        0.786     0.756        0.204       1.15    1.34 
 ff_hot   0.572     0.388        0.774     0.752        0.202       1.66    3.03       0.132
 =======  ========  ===========  ========  ===========  ==========  ======  =========  ========
 
+The table and the mismatch table below were taken with the first string
+(lower leg 14 x 98.11 um, upper leg 6 x 102.2 um). In the whole macro the
+pump ran on for the synchroniser's clocks after REG rose and took NEG to
+0.853 VDD at ss_hot and 0.865 VDD at ss_cold, past the 0.84 VDD of the
+plan. About 8.5 kohm moved from the lower leg to the upper leg moves both
+trips about 0.018 VDD shallower. With it, ``signoff sim signoff/gastack.toml det``
+(schematic, four corners) gave rdy_trip 0.545 (ss_hot) to 0.567, reg_trip
+0.743 (ss_hot) to 0.768, reg_margin 0.198 to 0.201, and at most 1.66 uA
+from NEG (ff_hot); the 40 mismatch samples of the rows gave reg_margin
+0.185 at the least. The README gives the figures of the sign-off run.
+
 The ramp reads each level 0.005 to 0.007 VDD past its DC value. For a
 NEG slope of 0.5 V/us, REG rises 75 ns (tt) to 100 ns (ss_cold) after NEG
 passes its slow-ramp level, and for 1 V/us RDY rises 50 to 70 ns late.
@@ -117,8 +128,8 @@ and 85 C that holds NEG at -1.98 V while EN falls keeps every terminal
 pair and well junction within VDD, apart from edge overshoot of up to
 0.15 V at the logic stages.
 
-5 Issues met in the first cut
------------------------------
+5 Problems met in the first cut
+-------------------------------
 
 The first threshold stage, a standard nfet and pfet of 0.5/10 um, tripped
 near 0.37 VDD but drew under 0.1 uA at its trip (10 nA at ss and -20 C),

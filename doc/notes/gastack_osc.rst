@@ -104,8 +104,8 @@ and ss at 1.98 V and -20 C gives 17.3 MHz and 0.434 to 0.454 ns, with
 park_fault 0 in both. Passives at the corner opposite the transistors
 were not run.
 
-5 Issues met in the first cut
------------------------------
+5 Problems met in the first cut
+-------------------------------
 
 The squaring inverter first took stage 2, which rests high while the ring
 is stopped, so CLK sat high with EN low. It now takes stage 3, which rests

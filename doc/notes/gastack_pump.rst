@@ -74,6 +74,13 @@ dev_ratio         1.042     1.043     1.050     1.226
 charge_us is taken at 20 MHz. At 12 MHz and 1.62 V it will be longer by
 about the ratio of the pump resistances and was not simulated.
 
+The table was taken before the well-diode change of the top-level note
+(gastack.rst, 1.1), which moved the ff_hot column most (sleep_neg_v
+-2.43 V there was that diode's false current). After it, the sign-off run
+gave neg_noload_ratio 0.948 (ff_hot) to 0.965, req_kohm 10.2 to 13.0 and
+sleep_neg_v within 0.1 mV of VSS at every corner; the README gives those
+figures.
+
 4 Design failures
 -----------------
 

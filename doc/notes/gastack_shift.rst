@@ -65,6 +65,12 @@ input inverter (kick-back)          1.037
 
 The output followed IN on every edge once NEG was deeper than about -0.4 V.
 
+The table does not cover the kick capacitors. In the whole-macro devices
+run of the sign-off (1.98 V, tt and ff_hot), a rising NEG request took IN
+to VDD within 50 ps while X1 had risen only from NEG (-1.65 V) to about
+-0.7 V, so XC1 saw up to 2.72 V (1.375 VDD) for tens of picoseconds. The
+row device_voltage is unmet and listed in ``signoff/pending``.
+
 4 Design failures
 -----------------
 
