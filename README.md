@@ -121,7 +121,9 @@ wake_up_mismatch yet, and took 5498 s of wall time (92 minutes) on this
 machine's 8 cores, 5477 s of it in the spec check; CI's aim is 30 minutes. The slowest bench run was wake at ss_cold
 sample 3, which timed out at 90 minutes; of the runs that finished, the
 supply ramp with PD high at ss_cold took 49 minutes and the devices
-sequence 47 to 48 minutes at each of its two corners.
+sequence 47 to 48 minutes at each of its two corners. Since that run the
+wake runs have a time-out of 45 minutes (the longest finished wake run took
+10) and the supply ramps one of 90 minutes.
 
 Notes on the figures:
 
