@@ -27,32 +27,11 @@ xdet   vdd 0 neg en rdy reg gastack_det
 xrdy   0 rdy vdd 0 0 vdd vdd rdy_q sky130_fd_sc_hd__dfrtp_1
 xreg   0 reg vdd 0 0 vdd vdd reg_q sky130_fd_sc_hd__dfrtp_1
 
-* Arm controls, as the controller's outputs would hold them
-vaon   aon_s  0 {tx_mode*vdd}
-vaoff  aoff_s 0 {(1 - tx_mode)*vdd}
-vbon   bon_s  0 {(1 - tx_mode)*vdd}
-vboff  boff_s 0 {tx_mode*vdd}
-raon   aon_s  aon  500
-raoff  aoff_s aoff 500
-rbon   bon_s  bon  500
-rboff  boff_s boff 500
-xdrva  vdd 0 neg aon aoff ga ba gastack_drv
-xdrvb  vdd 0 neg bon boff gb bb gastack_drv
-
-* Shifter latches
-* The latch in gastack_shift has no DC path from its input, so an operating
-* point cannot find its state, and each AC run would take whichever state
-* the solver reached first. It is set as the last input edge would have
-* left it, with NEG at the held level.
-.nodeset v(xdrva.xls.x1)={tx_mode > 0.5 ? neg_hold : 0} v(xdrva.xls.x2)={tx_mode > 0.5 ? 0 : neg_hold}
-.nodeset v(xdrvb.xls.x1)={tx_mode > 0.5 ? 0 : neg_hold} v(xdrvb.xls.x2)={tx_mode > 0.5 ? neg_hold : 0}
-* The shifter outputs and the arm lines are set too, so that Newton reaches
-* the state from its first guess: the gmin stepping that follows a failed
-* first attempt loses the nodeset and may settle in the other state.
-.nodeset v(xdrva.ndb)={tx_mode > 0.5 ? 0 : neg_hold} v(xdrva.nd)={tx_mode > 0.5 ? neg_hold : 0}
-.nodeset v(xdrvb.ndb)={tx_mode > 0.5 ? neg_hold : 0} v(xdrvb.nd)={tx_mode > 0.5 ? 0 : neg_hold}
-.nodeset v(ga)={tx_mode > 0.5 ? vdd : neg_hold} v(ba)={tx_mode > 0.5 ? 0 : neg_hold}
-.nodeset v(gb)={tx_mode > 0.5 ? neg_hold : vdd} v(bb)={tx_mode > 0.5 ? neg_hold : 0}
+* Both arm drivers, as the controller's outputs would hold them, with
+* their shifter latches set for the mode and the held NEG
+.param a_on      = {tx_mode}
+.param neg_level = {neg_hold}
+.include include/arms.spice
 
 * Ports and pads, the driven port following the mode
 vtx    tx_s   0 dc 0 ac {tx_mode}

@@ -64,7 +64,7 @@ XMPK3 GN   WQB  GK2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.365 
 XMNK1 GN   ON   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58 $ near 1 kohm, holds GN at VSS against N2's gate coupling
 XMNK2 GN   OFF  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58 $ near 1 kohm, holds GN at VSS against N2's gate coupling
 XMNK3 GN   WQB  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58 $ near 1 kohm, holds GN at VSS against N2's gate coupling
-XCGN  GN   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against N2's 40 fF of gate, so G falling to NEG pulls GN under 0.1 V below VSS
+XCGN  GN   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against N2's 40 fF of gate, so G falling to NEG moves GN a fifth as far
 
 * stack nodes, loaded so gate kick-back stays small
 XCS1 NB1  VSS  sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5

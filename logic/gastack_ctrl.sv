@@ -60,8 +60,8 @@ module gastack_ctrl (
     assign txen      = txen_sync[1];
 
     // Next state
-    // Any state returns to WAKE once the rail is lost, and so does a code
-    // the source does not list, where both arms are off and READY is low.
+    // Any state returns to WAKE, where both arms are off and READY is low,
+    // once the rail is lost.
     always_comb begin
         state_next = WAKE;
         count_next = 3'd0;
