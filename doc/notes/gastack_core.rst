@@ -18,8 +18,7 @@ sections 2 and 3).
 Every gate and body reaches its arm line through its own res_high_po, and a
 100 kohm res_high_po across each FET holds the inner nodes at the DC level
 of the ports, so every RF port rests at 0 V through the core alone. Each
-p-well has the kit's pw2dn diode to the deep n-well of its stack, and each
-deep n-well is tied to VDD through 100 kohm and has a ps2dn diode to VSS.
+deep n-well is tied to VDD through 100 kohm.
 
 The p-well to deep n-well capacitance loads every inner node of an off
 stack, so the FET at the port end carries the well currents of the four
@@ -27,31 +26,41 @@ below it. MIM capacitors across the first two FETs from the hot end take up
 that current. The hot end is ANT for both series stacks and the RX or TX
 port for the shunt stacks.
 
+The core is drawn (section 4). The drawn cell holds no well junction, and
+its p-well and deep n-well nodes are ports. The wrapper gastack_switch
+(cells/gastack_switch.spice) adds the kit's p-well to deep n-well and deep
+n-well to substrate diodes and the RF wiring estimate at each RF port. Every
+deck that holds the core includes the wrapper and instantiates it.
+
 2 Ports
 =======
 
-The ports are listed in the following table.
+The ports of gastack_core are listed in the following table. The wrapper
+gastack_switch has the first nine.
 
-==== ================================================================
-Port Function
-==== ================================================================
-TX   transmit port, 0 V DC
-RX   receive port, 0 V DC
-ANT  antenna port, 0 V DC
-GA   gates of the TX series and RX shunt stacks (VDD on, NEG off)
-BA   bodies of the TX series and RX shunt stacks (VSS on, NEG off)
-GB   gates of the RX series and TX shunt stacks
-BB   bodies of the RX series and TX shunt stacks
-VDD  deep n-well bias
-VSS  shunt stack return, substrate and resistor bodies
-==== ================================================================
+=============== ========================================================
+Port            Function
+=============== ========================================================
+TX              transmit port, 0 V DC
+RX              receive port, 0 V DC
+ANT             antenna port, 0 V DC
+GA              gates of the TX series and RX shunt stacks (VDD on, NEG off)
+BA              bodies of the TX series and RX shunt stacks (VSS on, NEG off)
+GB              gates of the RX series and TX shunt stacks
+BB              bodies of the RX series and TX shunt stacks
+VDD             deep n-well bias
+VSS             shunt stack return, substrate and resistor bodies
+TXSER_B1 to B5  p-wells of the TX series stack, port end first
+TXSER_DNW       deep n-well of the TX series stack
+RXSH, RXSER,    the same for the RX shunt, RX series and TX shunt stacks
+TXSH
+=============== ========================================================
 
 3 Devices
 =========
 
 The device sizes are given in the following table. Fingers are 6 um
-(series) and 5.9 um (shunt), inside the 5 to 7 um model bin, and the
-junction areas count shared diffusions of 0.29 um.
+(series) and 5.88 um (shunt), inside the 5 to 7 um model bin.
 
 ======================= ============= ============= ==================================
 Device                  Series stack  Shunt stack   Reason
@@ -59,27 +68,228 @@ Device                  Series stack  Shunt stack   Reason
 FET width, fingers      600 um, 100   200 um, 34    Ron 1.26 ohm a FET at tt
 Gate, body resistor     30 kohm       100 kohm      over 100 times the gate reactance
 Drain-source resistor   100 kohm      100 kohm      DC path for the inner nodes
-P-well (estimate)       47.3 x 9 um   18.3 x 8.9 um FET plus tap ring, 1.5 um border
+P-well, drawn           50.01 x 8.44  18.33 x 8.32  FET and its tap ring, 0.35 um border
 Deep n-well resistor    100 kohm      100 kohm      the well floats at RF
 MIM across FET 1        8 x 8 um      7 x 7 um      133 fF and 102 fF
 MIM across FET 2        4 x 4 um      4 x 4 um      34 fF
 ======================= ============= ============= ==================================
 
-The kit's pw2dn diode gives its area term a series resistance of
-0.9 nohm um2. At a floating p-well that is about 5e11 S, and ngspice rounds
-the 30 kohm or 100 kohm bias path away against it, so an off body drifts
-from NEG toward 0 V. Each p-well diode therefore has an area of 0.1 um2 and
-a perimeter that holds the drawn p-well's capacitance at 3 V reverse bias.
-The ps2dn diodes have their anode on VSS, where the rounding does no harm,
-and carry their perimeter on the area term instead, because ngspice steps
-the sidewall charge at forward bias (section 6).
+Each 30 kohm resistor is drawn as two 14.11 um pieces of res_high_po_0p35
+in series and each 100 kohm resistor as four 24.16 um pieces, so that they
+fit the 10 um rows beside the stacks. Every piece has its own head
+resistance (0.96 kohm), so the pieces add up to 29.64 um and 96.64 um, not
+the 29.2 um and 99.5 um of one bar. The schematic writes the same pieces.
 
-4 Results
+The wrapper's junction diodes are sized in section 5. The kit's pw2dn
+diode gives its area term a series resistance of 0.9 nohm um2. At a
+floating p-well that is about 5e11 S, and ngspice rounds the 30 kohm or
+100 kohm bias path away against it, so an off body drifts from NEG toward
+0 V. Each p-well diode therefore has an area of 0.1 um2 and carries the
+well's capacitance on its perimeter. The ps2dn diodes have their anode on
+VSS, where the rounding does no harm, and carry their perimeter on the area
+term instead, because ngspice steps the sidewall charge at forward bias
+(section 10).
+
+4 Layout
+========
+
+The core is drawn by layout/gastack_core.tcl from the kit's device
+generators, and ``make layout`` writes build/layout/gastack_core.gds with
+the extraction and the wiring estimate. It measures 202.0 by 128.4 um
+(25,937 um2). doc/gastack_core_layout.png shows it, drawn by
+layout/gastack_core_png.py.
+
+The two throws mirror about ANT, TX on the left and RX on the right. In
+each throw the series stack sits at the top with its hot end (ANT) up, and
+the shunt stack below it with its hot end (the port) up, so the series
+stack's cold end and the shunt stack's hot end meet at the port plate
+between them. Each stack is a column of five FETs on a 10 um pitch in one
+deep n-well. Every FET has its own p-well, a hole in the n-well with the
+generator's tap ring inside it, and the holes are 1.56 um apart. The deep
+n-wells of a throw are 6.42 um apart (dnwell.3 asks 6.3 um).
+
+Inside a FET, even source-drain stripes take via1 in their upper half and
+odd stripes in their lower half, so one met2 sheet spans the lower half of
+FET k and the upper half of FET k+1 and carries the stack current across
+the full 48 um width. Gate contacts alternate between the two ends of the
+fingers (the generator interleaves them below 0.26 um of length), so a met1
+bar runs along each end and the two bars join on met2 beside the ring.
+
+The resistors lie in rows beside each stack, twelve bar positions a row,
+with their inner heads 6.6 um outside the stack. Each row holds the FET's
+drain-source chain at its top and bottom, where it meets the sheets at the
+gaps through met3 tongues, and its gate and body chains between them. The
+series stack's deep n-well resistor takes the free positions of row 3, and
+the shunt stack's a row below the stack. Five met2 collectors run down
+between the heads and the deep n-wells to a channel of met3 lines (GA, BA,
+GB, BB, VDD, VSS) along the bottom. A substrate tap strip along each outer
+edge is tied to VSS. The MIM capacitors sit beside each stack on the ANT
+side, on the tongues of nodes 1 and 2.
+
+The RF wiring uses the following layers.
+
+============ ============================================================
+Layer        Use
+============ ============================================================
+met1         source-drain stripes, widened to 0.29 um for via1
+met2         sheets between FETs, gate joins, collectors
+met3         tongues to the resistors and MIMs, via landings, channel
+met4         ANT and port plates over the via stacks, MIM top plates
+met5         ANT plate (12.75 um wide) and port feeds (16.5 um) to the edge
+============ ============================================================
+
+Every port is labelled on metal in the top cell: TX and RX on met5 at the
+outer edges, ANT on met5 at the top centre, the arm lines and supplies on
+the channel's met3, and the p-well and deep n-well ports on their met1
+lines. The gates and inner nodes that the stress bench probes (txser_g1,
+txser_n1 and so on) carry labels too, so that the extraction keeps the
+schematic's names.
+
+5 Extraction and well junctions
+===============================
+
+The core is signed off on the project's own extraction (``extracted`` in
+signoff/core.toml and in the core's [[cell]] of signoff/gastack.toml).
+The layout script extracts a flat copy of the cell with Magic as the
+sign-off does, and layout/gastack_core_pex.py makes two changes to that
+netlist:
+
+- Magic's fixed area terms of the well junctions are taken out: 0.12 fF/um2
+  of each p-well on its capacitor to its deep n-well, and 0.12 fF/um2 of
+  each deep n-well, with the n-well ring that overhangs it by 0.4 um, on
+  its capacitor to VSS. Metal coupling between the same nets stays.
+- The fingers of each FET are merged into one device with nf, as the
+  schematic writes it, which leaves 20 FETs instead of 1,340.
+
+The wrapper then carries the whole junction as the kit's diodes. Magic's
+own netlist with a wrapper for the rest of the junction was the first
+choice and was dropped for three reasons. Magic's deep n-well term alone
+(0.12 fF/um2, 317 fF for a series well) is 38% to 70% above the kit's
+ps2dn junction from 1.62 to 3.64 V, so a wrapper could only match it with
+a negative capacitance. A perimeter-only p-well diode over Magic's fixed
+term matched the kit's diode within 6% at best at tt and 15% over the
+corners, because the fixed part follows neither process, temperature nor
+bias. And 1,340 finger devices would load every whole-macro transient.
+signoff's pex check holds the project's netlist to the schematic and to at
+least half of Magic's capacitance (it keeps 3,294 fF).
+
+The wrapper's diode sizes follow from the drawn wells and are given in the
+following table. The kit diode is the pw2dn or ps2dn at the drawn area and
+perimeter, and the wrapper's size is the one that matches it best over the
+four corners.
+
+================= ================== ============ ===========================
+Well              Drawn area, perim  Kit diode    Wrapper diode
+================= ================== ============ ===========================
+Series p-well     422.08 um2, 116.9  pw2dn        area 0.1, perim 475.5
+Shunt p-well      152.51 um2, 53.3   pw2dn        area 0.1, perim 181
+Series deep n-well 2726.8 um2, 208.9 ps2dn        area 5879, perim 1
+Shunt deep n-well 1094.7 um2, 145.3  ps2dn        area 3162.5, perim 1
+================= ================== ============ ===========================
+
+The wells bench (benches/core_wells.sp) holds every port of the extracted
+core and of the wrapper's junctions with a source, drives the middle
+p-well of the TX series and TX shunt stacks in AC at 100 kHz and reads the
+current into their deep n-wells, then drives each deep n-well and reads
+the current into VSS, beside the kit diodes for the same wells. A p-well is
+checked at VDD of reverse bias (an on stack, body at VSS) and at 1.84 VDD
+(an off stack, body at NEG = -0.84 VDD); a deep n-well sits at VDD in every
+mode. Across the four corners this spans 1.62 to 3.64 V. The errors of the
+sign-off run of signoff/core.toml, extracted layout, are given in the
+following table (row well_junctions, at most 5%).
+
+========== ======== ======== ========= ========= ========= ========
+Corner     Series   Shunt    Series    Shunt     Series    Shunt
+           p-well   p-well   p-well    p-well    deep      deep
+           at VDD   at VDD   1.84 VDD  1.84 VDD  n-well    n-well
+========== ======== ======== ========= ========= ========= ========
+tt         1.92%    1.92%    2.11%     1.99%     0.61%     0.99%
+ss_hot     3.40%    3.49%    0.80%     0.56%     1.15%     1.71%
+ss_cold    1.35%    1.54%    2.28%     1.96%     1.86%     1.91%
+ff_hot     1.23%    1.03%    3.32%     3.41%     2.24%     1.44%
+========== ======== ======== ========= ========= ========= ========
+
+``signoff extract signoff/core.toml`` takes 16 s, and ``make layout``
+(drawing, extraction and the project's netlist) 6 s.
+
+6 RF wiring estimate
+====================
+
+The layout script writes build/layout/gastack_core_wiring.spice, one
+subcircuit for each of TX, RX and ANT, and the wrapper puts each in series
+with its port. Every element is the kit's: res_generic_m1, m2 and m5 from
+the drawn width and length of each segment, and mrcvia to mrcvia4 for the
+via arrays, with the cut count that Magic's GDS output gives the drawn
+via area. The TX to ANT path is the TX subcircuit plus the ANT one, and
+ANT to RX is its mirror image.
+
+A path counts the port feed on met5 from the cell edge to the via stack,
+plus a third of the stack's width where the current spreads into it, the
+via2 to via4 stack, the four met2 sheets between FETs (10 um long, 48.4 um
+wide), and in each FET the met1 stripes (a third of their length) and the
+via1 up to the sheets. The licon and mcon of the stripes belong to the FET
+model. The met4 under the met5 plates is left out, which makes the
+estimate high. The split of one path at tt, with the kit's nominal sheet
+and via values, is given in the following table.
+
+========================================= ===========
+Part                                      Resistance
+========================================= ===========
+Port feed, met5                           0.090 ohm
+ANT plate, met5                           0.067 ohm
+Via2 to via4 stacks, both ends            0.044 ohm
+Sheets between FETs, met2                 0.103 ohm
+Stripes, met1                             0.171 ohm
+Via1, stripes to sheets                   0.111 ohm
+Total                                     0.587 ohm
+========================================= ===========
+
+The core's rf bench (benches/core_rf.sp) prints each path from the kit's
+models at every corner. The values of the sign-off run of
+signoff/core.toml are given in the following table. Both paths are equal.
+
+========== ============ ===================
+Corner     Path         Against tt
+========== ============ ===================
+tt         0.611 ohm    (limit 1 ohm)
+ss_hot     1.066 ohm    +74%
+ss_cold    0.824 ohm    +35%
+ff_hot     0.520 ohm    -15%
+========== ============ ===================
+
+The rise at ss_hot is larger than the 35 to 40% of the metal alone, because
+the kit's via resistance at the high corner is 1.9 (via2 to via4) to 2.6
+(via1) times its typical value.
+
+7 Results
 =========
 
-The figures below come from ``signoff sim signoff/gastack.toml BENCH
---corner CORNER``, with ``--at vdd=1.98`` for the stress bench. They are
-schematic figures without the RF wiring resistance.
+The figures below come from the sign-off run of signoff/core.toml and from
+``signoff sim signoff/gastack.toml BENCH --corner CORNER``, on the
+extracted core with the wrapper's junctions and wiring estimate. The core's
+own rf bench holds the arm lines at their settled levels through 1 kohm
+(on: VDD and VSS; off: NEG = -0.50 VDD); the macro's rf bench drives them
+from the arm drivers with NEG held at -0.50 VDD.
+
+========== ============ ======== ============ ========
+Corner     Core rf      Core rf  Macro rf     Macro rf
+           il_db        iso_db   il_db        iso_db
+========== ============ ======== ============ ========
+tt         1.115        37.9     1.118        37.9
+ss_hot     1.422        35.6     1.424        35.6
+ss_cold    1.224        37.2     1.226        37.3
+ff_hot     1.122        37.5     1.127        37.5
+========== ============ ======== ============ ========
+
+At tt on the extracted core, the stress bench at 1.98 V gave vpeak_v =
+2.019 V with a hot-end share of 0.28, the p1db bench p1db_dbm = 24 (a lower
+bound, the top of its sweep), the ready bench il_delta_db = 0.0043 dB, and
+a whole-macro wake run 0.937 us.
+
+With the same wrapper on the schematic core (``--schematic``), the core's
+rf bench gave 0.973 dB and 42.7 dB at tt, so the extracted capacitance adds
+0.14 dB of loss and takes 4.8 dB of isolation. The first cut's schematic
+figures are given in the following table, without the RF wiring.
 
 ========== ======== ======== ============ ============ ========= =========
 Corner     il_db    iso_db   vpeak_v      p1db_dbm     h2_dbc    h3_dbc
@@ -90,21 +300,22 @@ ss_cold    1.007    42.3     2.002        not measured -50.1     -72.9
 ff_hot     0.934    43.1     2.006        36.2         -53.6     -73.9
 ========== ======== ======== ============ ============ ========= =========
 
-These are the block's first runs, with a p1db sweep that went past +30 dBm.
-The p1db bench in the sign-off configuration now stops at +24 dBm, the
-highest level at which every corner's tone run completes, and prints that
-level as a lower bound where the gain has not fallen by 1 dB (section 7).
-The README gives the figures of the sign-off run.
+These first runs had a p1db sweep that went past +30 dBm. The p1db bench
+in the sign-off configuration stops at +24 dBm, the highest level at which
+every corner's tone run completes, and prints that level as a lower bound
+where the gain has not fallen by 1 dB (section 10).
 
-The largest gate voltage at 1.98 V belongs to an on FET of the TX series
-stack, whose gate sits at VDD. The hottest off FET is the port-end FET of
-the TX shunt stack, at 1.95 V (tt) to 1.97 V (ss_hot and ss_cold).
+In the first cut the largest gate voltage at 1.98 V belonged to an on FET
+of the TX series stack, whose gate sits at VDD. The hottest off FET was
+the port-end FET of the TX shunt stack, at 1.95 V (tt) to 1.97 V (ss_hot
+and ss_cold).
 
-5 Loss split
+8 Loss split
 ============
 
-The split of the TX path loss at tt was read from the rf bench with parts of
-the core and bench removed in turn. It is given in the following table.
+The split of the TX path loss at tt was read from the first cut's rf
+bench, on the schematic, with parts of the core and bench removed in turn.
+It is given in the following table.
 
 =================================================== ======== ========
 Contribution                                        Run      Budget
@@ -121,9 +332,11 @@ Total                                               0.92 dB  1.34 dB
 The pads and off branches take 0.29 dB against the 0.20 dB of their line.
 The pads alone account for 0.19 dB, and the total holds because the series
 resistance and well terms sit well under theirs. At ss_hot the stack
-resistance is 8.8 ohm and the loss 1.19 dB.
+resistance is 8.8 ohm and the loss 1.19 dB. The drawn core adds the wiring
+estimate (0.05 dB at tt) and its extracted capacitance (0.14 dB at tt,
+section 7).
 
-6 Gate stress and compensation
+9 Gate stress and compensation
 ==============================
 
 At +12 dBm into TX, 1.98 V and NEG at -0.84 VDD, the port-end FET of the off
@@ -131,10 +344,11 @@ TX shunt stack carried 55% of the stack voltage without compensation, and
 the port-end FET of the off RX series stack 46%. Its gate then reached
 2.12 V at tt. The MIM capacitors of section 3 bring the two shares to 0.29
 and 0.31 (0.32 at ss_cold) and the off-stack peak to 1.95 V. They add
-0.035 dB of loss at tt.
+0.035 dB of loss at tt. These figures are the first cut's, on the
+schematic.
 
-7 Problems met
-==============
+10 Problems met
+===============
 
 Off bodies at the wrong bias. With the p-well diodes drawn at their real
 area, the off bodies sat at -0.85 V instead of -1.66 V in the operating
@@ -162,8 +376,43 @@ Stepped burst in one run. A single transient with 2 dB steps every 16
 cycles crawled at the +20 dBm step for the same reason. The bench now runs
 one ramped tone for each level with alterparam and reset.
 
-8 Notes
-=======
+FETs shifted off their stripes. The first layout gave 222,070 met1 spacing
+errors in Magic and shorted every node of the core. Magic's ``move to``
+places a cell by its bounding box, which for a generated FET includes the
+implant 0.265 um beyond the guard ring, so every FET sat 0.265 um off the
+stripes drawn over it. FETs are now placed by their origin with
+``getcell``.
+
+Open finger on the mirrored throw. LVS found 30 FETs against 20. Mirroring
+swaps which fingers have their poly contact at the bottom, and the gate
+bars, drawn to the last contact of their own end, missed the last finger
+of each RX stack. Both bars now run to the last finger.
+
+Landing jumpers of zero length. The jumper joining two resistor heads at a
+gap took the minimum and maximum of the wrong ends, so it covered only the
+via and left 0.095 um gaps to the heads (32 met1 spacing errors).
+
+No deep n-well drawn. sky130::deep_nwell_draw reads the box in internal
+units and drew nothing when the script ran in microns. The script switches
+to internal units around the call.
+
+Port labels moved to the contact layer. Magic moves a label that sits on
+an mcon to the contact's layer, so the body and deep n-well labels now sit
+on their met1 lines, clear of the contact.
+
+Wiring resistors of negative value. The kit's res_generic models take w
+and l as plain numbers in um, as in the kit's own netlists. With a ``u``
+suffix their width bias, which is given in metres, swamps the width, and
+the first wiring file gave -1e-7 ohm for a stripe. The file now writes
+plain numbers, so the width bias is lost; it is under 1% except on the
+0.29 um stripes.
+
+Script errors passing unnoticed. Magic exits with status 0 when its script
+stops on an error. ``make layout`` removes the outputs first and checks
+that each was written.
+
+11 Notes
+========
 
 The 1 dB point lies near +35 dBm, where the off FETs carry several volts
 across each terminal pair. That figure is a model result. The gate stress
@@ -171,3 +420,13 @@ limit is the real ceiling on power. Each tone run lasts 6.9 ns, shorter
 than the gate, body and deep n-well time constants (30 ns to 150 ns). A
 trial with 30 ns tones showed a dip of 0.09 dB near +18 dBm from the wells
 self-biasing, which the short runs do not capture.
+
+The shunt paths' wiring is not added: their four met2 sheets, stripes and
+via1 come to about 1.3 ohm at tt by the same count (by hand, not by the
+script). It sits in series with the on shunt stack's 25 ohm, where it
+moves isolation by about 0.4 dB, against more than 15 dB of margin.
+
+The core's DRC runs the kit's KLayout deck and Magic's full rules, without
+antenna and density rules. The gate and body lines keep the whole-macro
+wire loads of cells/gastack.spice, which stand for the routes from the
+drivers to the core's ports.
