@@ -49,12 +49,15 @@ Cwb  b    vss  0.3p $ B wiring to both stacks
 
 * KLU fails on the first steps while NEG is still at 0 at 1.98 V
 * (time step too small at vneg#branch), so the deck asks for Sparse.
-.option sparse
+* Gear integration, because the trapezoidal rule rings for a few steps
+* after each fast edge and puts false overshoot on the logic nodes.
+.option sparse method=gear
 
 .control
 set num_threads=1
-save v(vdd) v(vss) v(neg) v(on) v(off) v(g) v(b) v(gs) v(gh) v(bs) v(bh) i(vdd) i(vneg) v(xdut.gk1) v(xdut.gk2) v(xdut.gn) v(xdut.lp1) v(xdut.lp3) v(xdut.m) v(xdut.n) v(xdut.nb1) v(xdut.nd) v(xdut.nd0) v(xdut.ndb) v(xdut.ne1) v(xdut.ng1) v(xdut.nr) v(xdut.nrb) v(xdut.od1) v(xdut.od2) v(xdut.offb) v(xdut.pd1) v(xdut.pd2) v(xdut.pg) v(xdut.pu) v(xdut.pub) v(xdut.wq) v(xdut.wqb) v(xdut.xls.inb) v(xdut.xls.x1) v(xdut.xls.x2)
 tran 0.5n 2500n
+* every node, for the device-voltage post-processor
+write drv.raw
 
 * ------------------------------------------------------------------
 * Levels
@@ -121,37 +124,10 @@ let drv_static_ua = 1e6*vecmax(abs(ilist))
 print drv_static_ua
 
 * ------------------------------------------------------------------
-* Largest terminal-pair and well-junction voltage, all devices
+* Load on NEG in the off state
 * ------------------------------------------------------------------
-set la = ( b b b g g g g neg neg neg neg neg neg neg )
-set la = ( $la off off off off off off off off off off off on on on )
-set la = ( $la on on on vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd )
-set la = ( $la vdd vdd vdd vdd vdd vdd vdd vdd vdd vss vss vss vss vss )
-set la = ( $la vss vss vss vss vss vss vss vss vss vss vss vss vss vss )
-set la = ( $la vss vss vss vss vss xdut.gk1 xdut.gk2 xdut.gk2 xdut.gn xdut.gn xdut.lp1 xdut.lp1 xdut.lp3 xdut.lp3 )
-set la = ( $la xdut.lp3 xdut.m xdut.n xdut.nb1 xdut.nb1 xdut.nd xdut.nd0 xdut.ndb xdut.ne1 xdut.ne1 xdut.ne1 xdut.ng1 xdut.ng1 xdut.nr )
-set la = ( $la xdut.nr xdut.nrb xdut.od1 xdut.offb xdut.pd1 xdut.pd1 xdut.pd2 xdut.pg xdut.pu xdut.pu xdut.wq xdut.xls.x1 )
-set lb = ( neg vss xdut.nd vss xdut.gn xdut.m xdut.n vss xdut.n xdut.nd xdut.nd0 xdut.ndb xdut.xls.x1 xdut.xls.x2 )
-set lb = ( $lb vdd vss xdut.gk1 xdut.gk2 xdut.gn xdut.lp1 xdut.ng1 xdut.nrb xdut.od1 xdut.offb xdut.wq vdd vss xdut.gk1 )
-set lb = ( $lb xdut.gn xdut.nb1 xdut.pub vss xdut.gk1 xdut.gk2 xdut.gn xdut.lp1 xdut.lp3 xdut.m xdut.nr xdut.nrb xdut.od1 xdut.od2 )
-set lb = ( $lb xdut.offb xdut.pd1 xdut.pd2 xdut.pg xdut.pu xdut.pub xdut.wq xdut.wqb xdut.xls.inb xdut.gn xdut.m xdut.n xdut.nb1 xdut.nd )
-set lb = ( $lb xdut.nd0 xdut.ndb xdut.ne1 xdut.ng1 xdut.nr xdut.nrb xdut.od1 xdut.od2 xdut.offb xdut.pd1 xdut.pd2 xdut.pg xdut.pu xdut.pub )
-set lb = ( $lb xdut.wq xdut.wqb xdut.xls.inb xdut.xls.x1 xdut.xls.x2 xdut.gk2 xdut.gn xdut.wqb xdut.n xdut.wqb xdut.wq xdut.wqb xdut.pu xdut.wq )
-set lb = ( $lb xdut.wqb xdut.pg xdut.nd xdut.offb xdut.pub xdut.ndb xdut.xls.x2 xdut.xls.x1 xdut.pd2 xdut.pg xdut.pu xdut.nrb xdut.od2 xdut.nrb )
-set lb = ( $lb xdut.xls.inb xdut.od2 xdut.od2 xdut.pub xdut.pd2 xdut.pu xdut.pg xdut.pu xdut.pub xdut.wqb xdut.wqb xdut.xls.x2 )
-let worst = 0
-let i = 1
-repeat 110
-  let d = vecmax(abs(v($la[$&i]) - v($lb[$&i])))
-  if d > worst
-    let worst = d
-    set wa = $la[$&i]
-    set wb = $lb[$&i]
-  end
-  let i = i + 1
-end
-echo largest pair $wa $wb
-let dev_ratio = worst/vt
-print dev_ratio
+* Whole DC current from NEG with G and B at NEG, sleep holds included
+let neg_load_ua = 1e6*abs(iof_ng)
+print neg_load_ua
 .endc
 .end

@@ -159,10 +159,15 @@ xdut vdd vss ph1 ph2 sleep neg gastack_pump
 XCL  neg  vss  sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
 Il   vss  neg  pwl(0 0 3u 0 3.01u 10u 4.5u 10u 4.51u 0)
 
+* Gear integration: the trapezoidal rule rings for a few steps after each
+* fast edge and puts false overshoot on the logic nodes.
+.option method=gear
+
 .control
 set num_threads=1
-save v(vdd) v(vss) v(neg) v(ph1) v(ph2) v(sleep) i(vdd) i(vph1) i(vph2) v(xdut.awk) v(xdut.bst) v(xdut.cg) v(xdut.dl1) v(xdut.f1) v(xdut.f2) v(xdut.hld) v(xdut.hld0) v(xdut.xls.inb) v(xdut.xls.x1) v(xdut.xls.x2)
 tran 0.2n 6.52u
+* every node, for the device-voltage post-processor
+write pump.raw
 let vt = v(vdd)[0]
 
 * ------------------------------------------------------------------
@@ -199,28 +204,5 @@ let pump_sleep_ua = abs(islp)*1e6
 print pump_active_ua
 print pump_sleep_ua
 
-* ------------------------------------------------------------------
-* Largest terminal-pair and well-junction voltage, all devices
-* ------------------------------------------------------------------
-set la = ( neg neg neg neg neg neg neg neg sleep sleep sleep vdd vdd vdd )
-set la = ( $la vdd vdd vss vss vss vss vss vss vss vss vss vss vss xdut.awk )
-set la = ( $la xdut.awk xdut.bst xdut.cg xdut.f1 xdut.hld xdut.hld0 xdut.xls.x1 )
-set lb = ( vss xdut.cg xdut.f1 xdut.f2 xdut.hld xdut.hld0 xdut.xls.x1 xdut.xls.x2 vdd vss xdut.awk vss xdut.awk xdut.bst )
-set lb = ( $lb xdut.dl1 xdut.xls.inb xdut.awk xdut.bst xdut.cg xdut.dl1 xdut.f1 xdut.f2 xdut.hld xdut.hld0 xdut.xls.inb xdut.xls.x1 xdut.xls.x2 xdut.dl1 )
-set lb = ( $lb xdut.xls.inb xdut.dl1 xdut.hld xdut.f2 xdut.xls.x1 xdut.xls.x2 xdut.xls.x2 )
-let worst = 0
-let i = 1
-repeat 35
-  let d = vecmax(abs(v($la[$&i]) - v($lb[$&i])))
-  if d > worst
-    let worst = d
-    set wa = $la[$&i]
-    set wb = $lb[$&i]
-  end
-  let i = i + 1
-end
-echo largest pair $wa $wb
-let dev_ratio = worst/vt
-print dev_ratio
 .endc
 .end

@@ -44,8 +44,8 @@ XMPG1 NRB  OFF  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 
 XMPG2 NRB  OD2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XMNG1 NRB  OFF  NG1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XMNG2 NG1  OD2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XMPH  NR   NRB  VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 as=1.16  ad=1.16  ps=8.58 pd=8.58 $ drives the shifter's kick capacitor
-XMNH  NR   NRB  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58
+XMPH  NR   NRB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XMNH  NR   NRB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 
 * was-on latch, set by the on state and cleared by OFF
 XMPL1 WQ   OFF  LP1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -80,6 +80,8 @@ XCS9 WQB  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * ==================================================================
 * NEG domain control
 * ==================================================================
+* ND follows the shifter's OUT, which falls within a few ns of NR and
+* rises more slowly, so the NEG path lets go of G sooner than it takes it.
 XLS  VDD VSS NEG NR ND0 NDB gastack_shift
 
 XMPN ND   NDB  VSS VSS sky130_fd_pr__pfet_01v8 w=4    l=0.15 as=1.16  ad=1.16  ps=8.58 pd=8.58 $ gates of N1, K2 and the body stage
@@ -104,6 +106,15 @@ XMN2 G    GN   N   N   sky130_fd_pr__nfet_01v8 w=24   l=0.15 as=6.96  ad=6.96  p
 * ==================================================================
 XMPO B    ND   VSS VSS sky130_fd_pr__pfet_01v8 w=6    l=0.15 as=1.74  ad=1.74  ps=12.58 pd=12.58 $ body load near 5 kohm and 4 pF
 XMNO B    ND   NEG NEG sky130_fd_pr__nfet_01v8 w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58
+
+* ==================================================================
+* Sleep holds
+* ==================================================================
+* In sleep NEG sits at VSS and no output device conducts, so both lines
+* are held to VSS by 1.8 Mohm. Each draws 1.1 uA from NEG at -0.84 VDD,
+* 1.98 V and the resistor's low corner.
+XRHG G    VSS  VSS sky130_fd_pr__res_high_po_0p35 l=1800
+XRHB B    VSS  VSS sky130_fd_pr__res_high_po_0p35 l=1800
 
 * ==================================================================
 * Wells

@@ -49,7 +49,8 @@ XMND2 BST DL1  VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  
 XLS  VDD VSS NEG AWK HLD0 HLD gastack_shift
 
 * bootstrap and holder
-XCB  CG   BST  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF against about 10 fF on CG
+XCB  CG   BST  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
+XCG  CG   VSS  sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 25 fF, so CG stops near -0.88 VDD and HLD may float a little above VSS
 XMH  CG   HLD  VSS  VSS sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
 
 * clamp

@@ -19,6 +19,17 @@ is still on the far side of VSS, the middle node of the path that is
 taking over then rides about one threshold past VSS, and the voltage
 between the rails is shared between switch and cascode.
 
+The NEG path's control ND follows the shifter's OUT through two
+inverters. OUT falls within a few ns of the NEG request and rises more
+slowly (gastack_shift.rst), so the NEG path lets go of G sooner than it
+takes it.
+
+In sleep NEG is clamped to VSS, so no output device conducts. G and B are
+each held to VSS by 1.8 Mohm of res_high_po (XRHG, XRHB). Each hold draws
+1.1 uA from NEG at -0.84 VDD, 1.98 V and the resistor's low corner, and
+1.1 uA from VDD while G is on. The holds are part of every whole-macro
+bench, and the row wake_up judges their load on NEG at every corner.
+
 The ports are listed in the following table.
 
 ===== ========= ===================================================
@@ -62,9 +73,10 @@ from off, which only happens at sleep, leaves N2's gate at VSS, and G
 rises through N2 and its junction to about -0.5 V and then follows NEG
 back to VSS.
 
-The shifter latch opens towards the off state as NEG opens from 0. OFF
-is expected to rise during wake while NEG is still shallow, as the
-controller does.
+The shifter follows its input at DC, so the NEG path takes the state of
+OFF as NEG opens at wake, and a state lost to an upset is rewritten
+within 18 ns (gastack_shift.rst). Once NEG is at VSS in sleep, the holds
+keep G and B there.
 
 3 Results
 ---------
@@ -73,28 +85,41 @@ The testbench (benches/drv.sp) drives one driver into a lumped switch
 core: 6 kohm and 3.5 pF for the series gates, 20 kohm and 1.15 pF for
 the shunt gates, and the matching body loads, all from res_high_po and
 MIM capacitors. NEG comes from -0.78 VDD through 20 ohm, opening from 0
-at the start and collapsing at the end. The figures are given in
-the following table (`signoff sim signoff/gastack.toml drv --corner
-CORNER`, and `--at vdd=1.98` for the second column).
+at the start and collapsing at the end. neg_load_ua is the whole DC
+current from NEG in the off state with the holds in, and dev_ratio comes
+from benches/device_voltage.py over every device of the driver and its
+shifter. The figures from `signoff sim signoff/gastack.toml drv --corner
+CORNER` (schematic) are given in the following table.
 
 ============== ========== ========== ========== ========== ====================
-Figure         tt         tt 1.98 V  ss_cold    ff_hot     Note
+Figure         tt         ss_hot     ss_cold    ff_hot     Note
 ============== ========== ========== ========== ========== ====================
-g_on_v         1.80 V     1.98 V     1.62 V     1.98 V
-g_gnd_v        4 uV       4 uV       68 uV      1.5 uV     after the on state
-g_off_v        -1.404 V   -1.544 V   -1.263 V   -1.544 V   NEG -0.78 VDD
-b_off_v        -1.404 V   -1.544 V   -1.263 V   -1.544 V
-settle_ns      111        112        137        90         to 50 mV, worst
-drv_static_ua  1.8        10.6       10.1       14.7       see section 5
-dev_ratio      1.053      1.050      1.066      1.072      see section 5
+g_on_v         1.7995 V   1.6193 V   1.6193 V   1.9795 V
+g_gnd_v        6.8 uV     70 uV      73 uV      0.5 uV     after the on state
+g_off_v        -1.4038 V  -1.2634 V  -1.2634 V  -1.5441 V  NEG -0.78 VDD
+b_off_v        -1.4038 V  -1.2633 V  -1.2634 V  -1.5441 V
+settle_ns      111.9      143.3      138.5      90.8       row driver_settle
+drv_static_ua  1.88       1.88       1.75       3.16       holds included
+neg_load_ua    1.85       1.68       1.60       3.16       row driver_neg_load
+dev_ratio      1.0334     1.0328     1.0729     1.0321     see section 5
 ============== ========== ========== ========== ========== ====================
 
-The ff_hot column was run before the deck selected the Sparse solver. The
-table was taken before the well-diode change of the top-level note
-(gastack.rst, 1.1) and the stronger N2 gate hold below. After both, the
-same bench at tt (schematic) gives g_on_v 1.80 V, g_gnd_v 6 uV, g_off_v
--1.404 V, settle_ns 111, drv_static_ua 0.10 and dev_ratio 1.058, the
-largest pair being the shifter input against its inverted copy.
+The same deck was run at the crossings outside CI, from signoff's run
+folder with the process, supply, temperature and res/cap includes changed
+(schematic). The figures are given in the following table.
+
+============================== ========= =========== =========
+Crossing                       settle_ns neg_load_ua dev_ratio
+============================== ========= =========== =========
+ff, 1.62 V, 85 C, res/cap high 146.1     2.15        1.0297
+ss, 1.62 V, -20 C, res/cap low 87.3      1.91        1.0852
+ff, 1.98 V, -20 C, res/cap low 86.2      2.32        1.0381
+ss, 1.98 V, 85 C, res/cap high 143.6     2.03        1.0283
+============================== ========= =========== =========
+
+Of neg_load_ua at ff_hot, the holds carry 2.0 uA and the shifter about
+0.45 uA, and the remaining 0.7 uA is the off-state leakage of the output
+stage (P2, K2 and the body pull-up) at 85 C.
 
 4 Design failures
 -----------------
@@ -122,22 +147,34 @@ device. GN was held by minimum nfets while G fell to NEG through N2's
 24 um of gate. The three pull-downs are now 2 um wide and GN carries
 200 fF of MIM capacitance to VSS.
 
+The pull-up delay of about 4 ns at tt assumed a shifter that switches
+within a nanosecond. With the first DC shifter at ss_cold the NEG path
+was still on 9 ns after the NEG request fell, when the VDD path was
+applied, and P2 saw 2.2 V (1.36 VDD). The delay settled once the
+shifter's write devices were made smaller, so that its bias node
+settles faster, and its OUTB was made the inverse of OUT, so that ND
+follows OUT, whose falling edge is the fast one.
+
+The trapezoidal rule rang on the logic nodes for a few steps after each
+edge and added about 3 % to dev_ratio at tt. The deck uses Gear
+integration. The drive of NR, sized for the old shifter's kick
+capacitor, is back to a minimum inverter.
+
 5 Open items
 ------------
 
-dev_ratio is 1.053 at 1.80 V and 1.050 at 1.98 V. The largest
-pairs are VDD-domain logic nodes moving 3 to 5 % beyond VDD or VSS by
-feed-through at fast edges (the shifter input and the decode). The
-pairs of the output stage and the NEG domain stay within 1.4 %. The
-same models give a plain inverter driven by a 100 ps edge 1.9 % beyond
-its rail, so the limit of 1.0 is not met as the check is written.
+dev_ratio is 1.03 to 1.09 at every corner and crossing, above the row's
+1.0. Every pair above 1.0 has a node of the VDD-domain decode, delay or
+shifter input moving 1 to 9 % past VDD or VSS at the mode edges (NR, PUB,
+OFFB, PG, M, GN). The devices whose pairs span the two domains stay
+within VDD apart from those gate and well nodes. In the kit's models a
+plain inverter with 3 ns input edges and 50 fF of load moves 1.7 mV past
+VDD, so the row is not met as the check is written (gastack_shift.rst,
+section 5).
 
-drv_static_ua prints 1.8 to 15 uA, almost all of it in the NEG source.
-The current is a numerical offset of the kit's pw2dn diode in
-transient. The same deck with the diodes left out gives about 5 nA, an
-isolated pw2dn diode behind 120 ohm shows 1 to 17 uA depending on the
-time step and integration method, and its .op current is near zero.
-
-With KLU the deck stops with a time step too small on the first
-nanoseconds at 1.98 V and at ss_cold. The deck therefore selects the
-Sparse solver.
+In the whole-macro devices run at 1.98 V (tt and ff_hot, schematic), the
+output stage reaches 1.016 to 1.018 VDD on P1 and K1, where M falls
+36 mV below VSS as G swings, 1.011 to 1.012 VDD on N2, where GN dips
+below VSS, and about 1.01 VDD on P2. The NEG-domain devices stay within
+0.89 VDD. That deck uses the trapezoidal rule, which adds ringing on
+these nodes.

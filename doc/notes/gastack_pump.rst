@@ -22,8 +22,11 @@ The sleep clamp is a 4 um PMOS from VSS to NEG. Its gate CG sits on a
 200 fF bootstrap capacitor, held at VSS by a holder PMOS while awake.
 At sleep the holder is released through gastack_shift, and about 2 ns
 later the bottom plate of the bootstrap capacitor falls from VDD to VSS.
-CG then sits near -VDD and the clamp keeps its full gate drive while
-NEG returns to VSS. CG is never more than VDD from the clamp's source.
+CG then sits near -0.87 VDD, set by 25 fF of MIM from CG to VSS against
+the 200 fF bootstrap capacitor, and the clamp keeps its gate drive while
+NEG returns to VSS. CG stays more than 0.1 VDD inside VDD from VSS, so
+the holder stays within VDD while its gate HLD floats slightly above VSS
+as NEG collapses.
 
 The ports are listed in the following table.
 
@@ -55,31 +58,38 @@ The testbench (benches/pump.sp) drives PH1 and PH2 at 20 MHz through
 50 ohm with 100 ps edges and 0.5 ns both low, loads NEG with 16 pF,
 steps a 10 uA load on at 3 us, parks the phases at 4.5 us and raises
 SLEEP at 4.52 us. R_EQ is taken from the 10 uA step at 20 MHz and scaled
-to 12 MHz. The figures are given in the following table
-(`signoff sim signoff/gastack.toml pump --corner CORNER`, and
-`--at vdd=1.98` for the second column).
+to 12 MHz. dev_ratio comes from benches/device_voltage.py over every
+device of the pump, the clamp and the shifter. The figures from `signoff
+sim signoff/gastack.toml pump --corner CORNER` (schematic) are given in
+the following table.
 
 ================= ========= ========= ========= =========
-Figure            tt        tt 1.98 V ss_cold   ff_hot
+Figure            tt        ss_hot    ss_cold   ff_hot
 ================= ========= ========= ========= =========
-charge_us         0.70      0.65      1.05      0.63
-neg_noload_ratio  0.968     0.979     0.901     1.047
-req_kohm          7.95      8.02      4.78      7.99
-sleep_neg_v       -41 uV    -37 uV    -58 uV    -2.43 V
-pump_active_ua    12.6      15.6      26.2      20.2
-pump_sleep_ua     0.0012    0.0017    0.00006   0.32
-dev_ratio         1.042     1.043     1.050     1.226
+charge_us         0.751     0.826     0.951     0.651
+neg_noload_ratio  0.957     0.961     0.964     0.945
+req_kohm          11.59     10.62     10.13     12.93
+sleep_neg_v       -50 uV    -107 uV   -96 uV    -41 uV
+pump_active_ua    14.9      12.5      12.2      19.1
+pump_sleep_ua     0.0013    0.0028    0.0001    0.19
+dev_ratio         1.0201    1.0240    1.0272    1.0154
 ================= ========= ========= ========= =========
 
 charge_us is taken at 20 MHz. At 12 MHz and 1.62 V it will be longer by
 about the ratio of the pump resistances and was not simulated.
 
-The table was taken before the well-diode change of the top-level note
-(gastack.rst, 1.1), which moved the ff_hot column most (sleep_neg_v
--2.43 V there was that diode's false current). After it, the sign-off run
-gave neg_noload_ratio 0.948 (ff_hot) to 0.965, req_kohm 10.2 to 13.0 and
-sleep_neg_v within 0.1 mV of VSS at every corner; the README gives those
-figures.
+The same deck was run at the crossings outside CI, from signoff's run
+folder with the process, supply, temperature and res/cap includes changed
+(schematic). The figures are given in the following table.
+
+============================== ================ ======== =========== =========
+Crossing                       neg_noload_ratio req_kohm sleep_neg_v dev_ratio
+============================== ================ ======== =========== =========
+ff, 1.62 V, 85 C, res/cap high 0.959            10.62    -74 uV      1.0204
+ss, 1.62 V, -20 C, res/cap low 0.961            13.03    -65 uV      1.0272
+ff, 1.98 V, -20 C, res/cap low 0.949            12.81    -28 uV      1.0164
+ss, 1.98 V, 85 C, res/cap high 0.958            10.45    -72 uV      1.0188
+============================== ================ ======== =========== =========
 
 4 Design failures
 -----------------
@@ -91,17 +101,29 @@ times are written to 10 ps.
 The flying nodes came 1.19 VDD apart during start-up, as described in
 section 1. The plate resistors removed it at tt.
 
+The sleep clamp's holder saw 1.04 VDD at ss_cold after sleep. CG was
+bootstrapped to 0.98 VDD below VSS, and the holder's gate HLD floated
+0.09 V above VSS while NEG collapsed. A 25 fF MIM from CG to VSS now
+stops CG near -0.87 VDD, and the holder stays within 0.97 VDD.
+
+The level shifter's kick capacitor set dev_ratio at 1.19 VDD at tt when
+the device-voltage post-processor, which includes every MIM, replaced
+the deck's own pair list. The kick-set shifter was replaced
+(gastack_shift.rst).
+
 5 Open items
 ------------
 
-At ss_cold the no-load level is 0.901 VDD, short of 0.93 VDD, and it
-was not investigated further. At ff_hot the no-load level is 1.047 VDD,
-so the flying nodes and NEG come more than VDD from VSS, and NEG ends at
--2.43 V two microseconds after SLEEP instead of returning to VSS. The
-cause was not found in the time available. dev_ratio at tt is set by
-feed-through in the sleep logic (4 %), and the flying-node pairs reach
-1.4 % over VDD at no load, where charge from the transfer switches takes
-NEG slightly below -VDD.
+dev_ratio is 1.015 to 1.027 at every corner and crossing, above the
+row's 1.0. The largest pair is always the sleep request's inverter, whose
+output AWK moves 1.5 to 2.7 % past its rail at the SLEEP edge. The
+flying-node pairs (transfer and clamp switches) reach 1.004 to 1.010 VDD
+when a plate rises, because each flying node swings a full VDD between
+VSS and NEG, and the clamp holds it only a few tens of millivolts past
+VSS. Plate resistors 40 % longer moved this by a few tenths of a per
+cent and were not kept. In the kit's models a plain inverter moves
+1.7 mV past VDD even with 3 ns edges, so the row is not met as the check
+is written (gastack_shift.rst, section 5).
 
 The pw2dn diode on NEG shows the transient current offset described in
 the gastack_drv note, which does not affect these figures, as the pump
