@@ -6,27 +6,53 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY   := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIG    := signoff/gastack.toml
 CTRL      := build/logic/gastack_ctrl
+CORE      := build/layout/gastack_core
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic test check
+.PHONY: all logic layout test check
 
 # Whole macro at typical
 all: logic
 	signoff sim $(CONFIG) system --corner tt
 
-# Controller netlist
-logic: $(CTRL).spice
+# Controller netlist, as kit cells and as an Icarus image
+logic: $(CTRL).spice $(CTRL).vvp
 
-$(CTRL).spice: logic/gastack_ctrl.sv logic/synth.tcl logic/write_spice.py
+$(CTRL).v $(CTRL).json &: logic/gastack_ctrl.sv logic/synth.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) OUT=$(CTRL) TMPDIR=/tmp yosys -q -l build/logic/synth.log -c logic/synth.tcl
+
+$(CTRL).spice: $(CTRL).json logic/write_spice.py
 	python3 logic/write_spice.py $(CTRL).json $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice gastack_ctrl $@
+
+# The co-simulation needs a timescale ahead of the mapped netlist, which has none.
+$(CTRL).vvp: $(CTRL).v
+	echo '`timescale 1ns/1ps' > build/logic/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s gastack_ctrl -o $@ \
+	    build/logic/timescale.v $(CTRL).v $(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v
+
+# Core layout, its extraction and RF wiring estimate. Magic exits 0 even
+# when the script stops on an error, so the outputs are removed first and
+# checked after.
+layout: $(CORE)_pex.spice
+
+$(CORE)_pex.spice: layout/gastack_core.tcl layout/gastack_core_pex.py cells/gastack_core.spice
+	mkdir -p build/layout
+	rm -f $(CORE).gds $(CORE)_magic.spice $(CORE)_junctions.txt $(CORE)_wiring.spice $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gastack_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $(CORE).gds && test -s $(CORE)_magic.spice && test -s $(CORE)_junctions.txt && test -s $(CORE)_wiring.spice
+	python3 layout/gastack_core_pex.py $(CORE)_magic.spice $(CORE)_junctions.txt cells/gastack_core.spice $@
 
 # Unit tests of the project's own measurement code
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-# Sign-off, as CI runs it
-check: logic test
-	signoff run $(CONFIG); status=$$?; \
+# Sign-off, as CI runs it: every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: logic test layout
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config < /dev/null || status=1; done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	echo; echo "Processor time of the check (user, system; the shell, then its children):"; times; \
 	exit $$status

@@ -1,16 +1,18 @@
 * current: supply current asleep and active
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack.spice
+.include ../cells/gastack_ctrl_cells.spice
 * vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Sequence
 * ==================================================================
-* Asleep for 0.5 us, then awake in TX mode with no RF. The active mean
-* runs over one whole regulation cycle, from the end of the wake-up burst
-* to the end of the next burst, so it holds whole clock periods and the
+* Asleep for 0.3 us, then awake in TX mode with no RF. The controller is
+* simulated as kit cells, so its own current counts. The active mean runs
+* over one whole regulation cycle, from the end of the first burst after
+* READY to the end of the next, so it holds whole clock periods and the
 * pump's share. The run stops once that burst ends, or at 12 us.
-.param t_pd   = 0.5u
+.param t_pd   = 0.3u
 .param t_tx   = 1
 .param t_rx   = 1
 .param t_tone = 30n
@@ -23,19 +25,16 @@ vtxen txen_s 0 {vdd}
 .include include/macro_ports.spice
 
 * A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire (design note 1.2). The
-* devices deck also tightens chgtol (design note 1.9), which doubles the
-* run time; here the sequence is checked by this deck's own figures,
-* which a misfire upsets.
-.option trtol=1
+* controller's clock edges, and its flops misfire (design note 1.2).
+.option trtol=1 klu
 .tran 1n 12u
-.save i(vsupply) v(xdut.pen) v(vdd_s)
+.save i(vsupply) v(ready) v(vdd_s) v(xdut.pen) v(xdut.ga) v(xdut.gb) v(xdut.neg)
 
 * ==================================================================
 * Figures
 * ==================================================================
 .control
-stop when time > 2.5u
+stop when v(ready) > 0.9
 run
 delete all
 stop when v(xdut.pen) > 0.9
@@ -43,16 +42,33 @@ resume
 delete all
 stop when v(xdut.pen) < 0.9
 resume
+delete all
+stop when v(xdut.pen) > 0.9
+resume
+delete all
+stop when v(xdut.pen) < 0.9
+resume
 
-let half = v(vdd_s)[0]/2
-meas tran sleep_mean  avg i(vsupply) from=0.2u to=0.5u
-meas tran cycle_start when v(xdut.pen)=$&half fall=1
-meas tran cycle_end   when v(xdut.pen)=$&half fall=2
+let supply = v(vdd_s)[0]
+let half = supply/2
+meas tran ready_at    when v(ready)=$&half rise=1
+meas tran sleep_mean  avg i(vsupply) from=0.1u to=0.3u
+meas tran cycle_start when v(xdut.pen)=$&half fall=1 from=$&ready_at
+meas tran cycle_end   when v(xdut.pen)=$&half fall=2 from=$&ready_at
 meas tran active_mean avg i(vsupply) from=$&cycle_start to=$&cycle_end
 let sleep_ua = -sleep_mean*1e6
 let active_ua = -active_mean*1e6
 let cycle_us = (cycle_end - cycle_start)*1e6
 print sleep_ua active_ua cycle_us
+
+* Sequence: at the end of the cycle, READY high, arm A on and arm B off
+let last = length(time) - 1
+let ready_end = v(ready)[$&last]
+let ga_end = v(xdut.ga)[$&last]
+let gb_end = v(xdut.gb)[$&last]
+let neg_end = v(xdut.neg)[$&last]
+let sequence_fault = (ready_end lt half) or (ga_end lt 0.9*supply) or (gb_end gt neg_end + 0.1*supply)
+print sequence_fault
 quit
 .endc
 .end

@@ -3,7 +3,7 @@ gastack core second and third harmonics at +10 dBm into TX
 * harmonics.sp   TX path harmonics at +10 dBm
 * ------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/gastack_core.spice
+.include ../cells/gastack_switch.spice
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
 
@@ -38,7 +38,7 @@ Ctx   tx  0 150f
 Cant  ant 0 150f
 Crx   rx  0 150f
 
-Xdut  tx rx ant ga ba gb bb vdd 0 gastack_core
+Xdut  tx rx ant ga ba gb bb vdd 0 gastack_switch
 
 * A 1 ps step limit keeps the integration error under the -60 dBc lines.
 .tran 1p {tstop} 0 1p

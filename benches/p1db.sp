@@ -3,7 +3,7 @@ gastack core input P1dB of the TX path at 2.45 GHz
 * p1db.sp   TX path compression from tone runs
 * ------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/gastack_core.spice
+.include ../cells/gastack_switch.spice
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
 
@@ -35,7 +35,7 @@ Ctx   tx  0 150f
 Cant  ant 0 150f
 Crx   rx  0 150f
 
-Xdut  tx rx ant ga ba gb bb vdd 0 gastack_core
+Xdut  tx rx ant ga ba gb bb vdd 0 gastack_switch
 
 * Gear steps and a looser reltol let the run cross the point where a p-well
 * or deep n-well junction turns on. ngspice steps a diode's sidewall charge

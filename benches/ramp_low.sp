@@ -1,6 +1,7 @@
 * ramp_low: supply ramp with PD held low
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack.spice
+.include ../cells/gastack_ctrl_cells.spice
 * vdd is set by signoff for each corner and supply.
 
 * ==================================================================

@@ -3,7 +3,7 @@
 .include ../cells/gastack_det.spice
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
-.include ../cells/gastack_core.spice
+.include ../cells/gastack_switch.spice
 * vdd is set by signoff for each corner and supply.
 
 * ==================================================================
@@ -43,7 +43,7 @@ rrx    rx_s   rx  50
 ctx    tx     0 150f
 cant   ant    0 150f
 crx    rx     0 150f
-xcore  tx rx ant ga ba gb bb vdd 0 gastack_core
+xcore  tx rx ant ga ba gb bb vdd 0 gastack_switch
 
 .control
 save v(vdd) v(neg) v(rdy) v(reg) v(ant) v(rx)

@@ -3,7 +3,7 @@ gastack core insertion loss and isolation at 2.45 GHz
 * rf.sp   core loss and isolation at 2.45 GHz
 * ------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/gastack_core.spice
+.include ../cells/gastack_switch.spice
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
 
@@ -34,7 +34,7 @@ Ctx   tx  0 150f
 Cant  ant 0 150f
 Crx   rx  0 150f
 
-Xdut  tx rx ant ga ba gb bb vdd 0 gastack_core
+Xdut  tx rx ant ga ba gb bb vdd 0 gastack_switch
 
 .control
 save v(tx) v(rx) v(ant)

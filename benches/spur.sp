@@ -1,15 +1,16 @@
-* spur: pump clock lines at ANT with no RF
+* spur: pump clock lines at ANT during regulation bursts, no RF
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack.spice
+.include ../cells/gastack_ctrl_cosim.spice
 * vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Sequence
 * ==================================================================
-* Awake in TX mode from 0.2 us. ANT is recorded over 2 us from 1.2 us, as
-* READY rises at typical, while the pump finishes its wake-up burst; the
-* next burst is several microseconds later.
-.param t_pd   = 0.2u
+* Awake in TX mode from 10 ns. After READY the run goes on through one
+* whole regulation burst and up to the start of the next, so that the
+* post-processor finds the burst's lines and the burst period.
+.param t_pd   = 10n
 .param t_tx   = 1
 .param t_rx   = 1
 .param t_tone = 30n
@@ -21,35 +22,30 @@ vtxen txen_s 0 {vdd}
 
 .include include/macro_ports.spice
 
-* A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire (design note 1.2). The
-* devices deck also tightens chgtol (design note 1.9), which doubles the
-* run time; here the sequence is checked by this deck's own figures,
-* which a misfire upsets.
-.option trtol=1
-.param t_step  = 0.5n
-.param t_start = 1.2u
-.param t_end   = 3.2u
-.tran {t_step} {t_end} {t_start}
-.csparam samples = {(t_end - t_start)/t_step + 1}
-.save v(ant)
+* A tight truncation error resolves the latches' edges (design note 1.2).
+.option trtol=1 klu
+.tran 1n 12u
+.save v(ant) v(ready) v(vdd_s) v(xdut.clk) v(xdut.ph1) v(xdut.pen)
 
-* ==================================================================
-* Spectrum
-* ==================================================================
-* The Hann-windowed FFT is scaled back by the zero padding it adds. Every
-* line from 5 MHz to 1 GHz is a pump or clock line, since no RF is applied.
 .control
+stop when v(ready) > 0.9
 run
-linearize v(ant)
-fft v(ant)
-let magnitude = mag(v(ant))
-let lowest = floor(5e6/real(frequency[1]))
-let top = length(magnitude) - 1
-let padded = 2*top/samples
-let line = vecmax(magnitude[$&lowest,$&top])*padded
-let spur_dbm = 10*log10(line*line/2/50/1e-3)
-print spur_dbm
+delete all
+stop when v(xdut.pen) > 0.9
+resume
+delete all
+stop when v(xdut.pen) < 0.9
+resume
+delete all
+stop when v(xdut.pen) > 0.9
+resume
+
+* Three clocks more, so the last phase pulses of the burst are kept
+delete all
+let t_stop = time[length(time) - 1] + 150n
+stop when time > $&t_stop
+resume
+write spur.raw
 quit
 .endc
 .end

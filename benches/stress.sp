@@ -3,7 +3,7 @@ gastack core gate stress at +12 dBm into TX
 * stress.sp   switch FET gate stress at +12 dBm
 * ------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/gastack_core.spice
+.include ../cells/gastack_switch.spice
 .include ../cells/gastack_shift.spice
 .include ../cells/gastack_drv.spice
 
@@ -41,29 +41,29 @@ Ctx   tx  0 150f
 Cant  ant 0 150f
 Crx   rx  0 150f
 
-Xdut  tx rx ant ga ba gb bb vdd vss gastack_core
+Xdut  tx rx ant ga ba gb bb vdd vss gastack_switch
 
 .csparam tstop = {tstop}
 .csparam freq = {freq}
 
 .control
 * gates and the nodes either side of each FET, port end first
-set gates   = ( xdut.txser_g1 xdut.txser_g2 xdut.txser_g3 xdut.txser_g4 xdut.txser_g5
-+               xdut.rxsh_g1  xdut.rxsh_g2  xdut.rxsh_g3  xdut.rxsh_g4  xdut.rxsh_g5
-+               xdut.rxser_g1 xdut.rxser_g2 xdut.rxser_g3 xdut.rxser_g4 xdut.rxser_g5
-+               xdut.txsh_g1  xdut.txsh_g2  xdut.txsh_g3  xdut.txsh_g4  xdut.txsh_g5 )
-set drains  = ( ant           xdut.txser_n1 xdut.txser_n2 xdut.txser_n3 xdut.txser_n4
-+               rx            xdut.rxsh_n1  xdut.rxsh_n2  xdut.rxsh_n3  xdut.rxsh_n4
-+               ant           xdut.rxser_n1 xdut.rxser_n2 xdut.rxser_n3 xdut.rxser_n4
-+               tx            xdut.txsh_n1  xdut.txsh_n2  xdut.txsh_n3  xdut.txsh_n4 )
-set sources = ( xdut.txser_n1 xdut.txser_n2 xdut.txser_n3 xdut.txser_n4 tx
-+               xdut.rxsh_n1  xdut.rxsh_n2  xdut.rxsh_n3  xdut.rxsh_n4  vss
-+               xdut.rxser_n1 xdut.rxser_n2 xdut.rxser_n3 xdut.rxser_n4 rx
-+               xdut.txsh_n1  xdut.txsh_n2  xdut.txsh_n3  xdut.txsh_n4  vss )
-save tx rx ant vss $gates xdut.txser_n1 xdut.txser_n2 xdut.txser_n3 xdut.txser_n4
-+ xdut.rxsh_n1 xdut.rxsh_n2 xdut.rxsh_n3 xdut.rxsh_n4
-+ xdut.rxser_n1 xdut.rxser_n2 xdut.rxser_n3 xdut.rxser_n4
-+ xdut.txsh_n1 xdut.txsh_n2 xdut.txsh_n3 xdut.txsh_n4 neg vdd
+set gates   = ( xdut.xcore.txser_g1 xdut.xcore.txser_g2 xdut.xcore.txser_g3 xdut.xcore.txser_g4 xdut.xcore.txser_g5
++               xdut.xcore.rxsh_g1  xdut.xcore.rxsh_g2  xdut.xcore.rxsh_g3  xdut.xcore.rxsh_g4  xdut.xcore.rxsh_g5
++               xdut.xcore.rxser_g1 xdut.xcore.rxser_g2 xdut.xcore.rxser_g3 xdut.xcore.rxser_g4 xdut.xcore.rxser_g5
++               xdut.xcore.txsh_g1  xdut.xcore.txsh_g2  xdut.xcore.txsh_g3  xdut.xcore.txsh_g4  xdut.xcore.txsh_g5 )
+set drains  = ( ant           xdut.xcore.txser_n1 xdut.xcore.txser_n2 xdut.xcore.txser_n3 xdut.xcore.txser_n4
++               rx            xdut.xcore.rxsh_n1  xdut.xcore.rxsh_n2  xdut.xcore.rxsh_n3  xdut.xcore.rxsh_n4
++               ant           xdut.xcore.rxser_n1 xdut.xcore.rxser_n2 xdut.xcore.rxser_n3 xdut.xcore.rxser_n4
++               tx            xdut.xcore.txsh_n1  xdut.xcore.txsh_n2  xdut.xcore.txsh_n3  xdut.xcore.txsh_n4 )
+set sources = ( xdut.xcore.txser_n1 xdut.xcore.txser_n2 xdut.xcore.txser_n3 xdut.xcore.txser_n4 tx
++               xdut.xcore.rxsh_n1  xdut.xcore.rxsh_n2  xdut.xcore.rxsh_n3  xdut.xcore.rxsh_n4  vss
++               xdut.xcore.rxser_n1 xdut.xcore.rxser_n2 xdut.xcore.rxser_n3 xdut.xcore.rxser_n4 rx
++               xdut.xcore.txsh_n1  xdut.xcore.txsh_n2  xdut.xcore.txsh_n3  xdut.xcore.txsh_n4  vss )
+save tx rx ant vss $gates xdut.xcore.txser_n1 xdut.xcore.txser_n2 xdut.xcore.txser_n3 xdut.xcore.txser_n4
++ xdut.xcore.rxsh_n1 xdut.xcore.rxsh_n2 xdut.xcore.rxsh_n3 xdut.xcore.rxsh_n4
++ xdut.xcore.rxser_n1 xdut.xcore.rxser_n2 xdut.xcore.rxser_n3 xdut.xcore.rxser_n4
++ xdut.xcore.txsh_n1 xdut.xcore.txsh_n2 xdut.xcore.txsh_n3 xdut.xcore.txsh_n4 neg vdd
 
 * tone run, 10 ps steps at most
 tran 2p $&tstop 0 10p

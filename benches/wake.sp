@@ -1,14 +1,15 @@
 * wake: power-down release to READY asserted
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/gastack.spice
+.include ../cells/gastack_ctrl_cosim.spice
 * vdd is set by signoff for each corner and supply.
 
 * ==================================================================
 * Sequence
 * ==================================================================
-* PD falls at 0.2 us with TXEN high and no RF. The run stops 10 ns after
+* PD falls at 10 ns with TXEN high and no RF. The run stops 10 ns after
 * READY rises, or at 6 us, past the 5 us limit.
-.param t_pd   = 0.2u
+.param t_pd   = 10n
 .param t_tx   = 1
 .param t_rx   = 1
 .param t_tone = 30n
@@ -20,14 +21,10 @@ vtxen txen_s 0 {vdd}
 
 .include include/macro_ports.spice
 
-* A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire (design note 1.2). The
-* devices deck also tightens chgtol (design note 1.9), which doubles the
-* run time; here the sequence is checked by this deck's own figures,
-* which a misfire upsets.
-.option trtol=1
+* A tight truncation error resolves the latches' edges (design note 1.2).
+.option trtol=1 klu
 .tran 1n 6u
-.save v(ready) v(pd) v(vdd_s)
+.save v(ready) v(pd) v(vdd_s) v(xdut.ga) v(xdut.gb) v(xdut.neg)
 
 .control
 stop when v(ready) > 0.8
@@ -41,11 +38,20 @@ if t_end < 5.99e-6
 end
 
 * Edges at half the supply
-let half = v(vdd_s)[0]/2
+let supply = v(vdd_s)[0]
+let half = supply/2
 meas tran pd_at    when v(pd)=$&half fall=1
 meas tran ready_at when v(ready)=$&half rise=1
 let wake_us = (ready_at - pd_at)*1e6
 print wake_us
+
+* Sequence: 10 ns after READY, arm A on and arm B off (TXEN high)
+let last = length(time) - 1
+let ga_end = v(xdut.ga)[$&last]
+let gb_end = v(xdut.gb)[$&last]
+let neg_end = v(xdut.neg)[$&last]
+let sequence_fault = (ga_end lt 0.9*supply) or (gb_end gt neg_end + 0.1*supply)
+print ga_end gb_end neg_end sequence_fault
 quit
 .endc
 .end

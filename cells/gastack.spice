@@ -6,8 +6,7 @@
 .include gastack_det.spice
 .include gastack_shift.spice
 .include gastack_drv.spice
-.include gastack_core.spice
-.include ../build/logic/gastack_ctrl.spice
+.include gastack_switch.spice
 
 .subckt gastack VDD VSS TX RX ANT PD TXEN READY
 
@@ -17,14 +16,17 @@ xpump  VDD VSS ph1 ph2 sleep neg                                gastack_pump
 xdet   VDD VSS neg en rdy reg                                   gastack_det
 
 * Sequencing
-xctrl  VDD VSS clk PD TXEN rdy reg en pen sleep aon aoff bon boff READY  gastack_ctrl
+* gastack_controller comes from the deck: cells/gastack_ctrl_cells.spice
+* (kit cells at transistor level) or cells/gastack_ctrl_cosim.spice (the
+* same mapped netlist in Icarus behind kit cells).
+xctrl  VDD VSS clk PD TXEN rdy reg en pen sleep aon aoff bon boff READY  gastack_controller
 
 * Gate and body drivers
 xdrva  VDD VSS neg aon aoff ga ba                               gastack_drv
 xdrvb  VDD VSS neg bon boff gb bb                               gastack_drv
 
 * Switch core
-xcore  TX RX ANT ga ba gb bb VDD VSS                            gastack_core
+xcore  TX RX ANT ga ba gb bb VDD VSS                            gastack_switch
 
 * Wire loads
 * NEG runs about 300 um to the pump, detector and both drivers, and each

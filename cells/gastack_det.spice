@@ -41,16 +41,16 @@ XMP4 top      REG reg_hyst head sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.
 XMP5 reg_hyst RDY rdy_hyst head sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ well under the 186 kohm segment
 
 * upper leg
-XRT1 rdy_hyst upper1  VSS sky130_fd_pr__res_high_po_0p35 l=103.60 $ 104 kohm unit of the string
-XRT2 upper1   upper2  VSS sky130_fd_pr__res_high_po_0p35 l=103.60 $ 104 kohm unit of the string
-XRT3 upper2   upper3  VSS sky130_fd_pr__res_high_po_0p35 l=103.60 $ 104 kohm unit of the string
-XRT4 upper3   upper4  VSS sky130_fd_pr__res_high_po_0p35 l=103.60 $ 104 kohm unit of the string
-XRT5 upper4   upper5  VSS sky130_fd_pr__res_high_po_0p35 l=103.60 $ 104 kohm unit of the string
-XRT6 upper5   tap_reg VSS sky130_fd_pr__res_high_po_0p35 l=103.60 $ 104 kohm unit of the string
+XRT1 rdy_hyst upper1  VSS sky130_fd_pr__res_high_po_0p35 l=102.45 $ 103 kohm unit of the string
+XRT2 upper1   upper2  VSS sky130_fd_pr__res_high_po_0p35 l=102.45 $ 103 kohm unit of the string
+XRT3 upper2   upper3  VSS sky130_fd_pr__res_high_po_0p35 l=102.45 $ 103 kohm unit of the string
+XRT4 upper3   upper4  VSS sky130_fd_pr__res_high_po_0p35 l=102.45 $ 103 kohm unit of the string
+XRT5 upper4   upper5  VSS sky130_fd_pr__res_high_po_0p35 l=102.45 $ 103 kohm unit of the string
+XRT6 upper5   tap_reg VSS sky130_fd_pr__res_high_po_0p35 l=102.45 $ 103 kohm unit of the string
 
 * between the taps
-XRM1 tap_reg middle  VSS sky130_fd_pr__res_high_po_0p35 l=108.47 $ 109 kohm, spaces the two trips
-XRM2 middle  tap_rdy VSS sky130_fd_pr__res_high_po_0p35 l=108.47 $ 109 kohm, spaces the two trips
+XRM1 tap_reg middle  VSS sky130_fd_pr__res_high_po_0p35 l=111.92 $ 112 kohm, spaces the two trips
+XRM2 middle  tap_rdy VSS sky130_fd_pr__res_high_po_0p35 l=111.92 $ 112 kohm, spaces the two trips
 
 * lower leg
 XRB1  tap_rdy lower1  VSS sky130_fd_pr__res_high_po_0p35 l=97.50 $ 98 kohm unit of the string

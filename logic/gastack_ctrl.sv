@@ -27,8 +27,9 @@ module gastack_ctrl (
     localparam logic [2:0] SETTLE_LAST = 3'd5;  // six clocks in SETTLE
     localparam logic [2:0] BREAK_LAST  = 3'd3;  // four clocks in BREAK
 
-    logic [1:0] rdy_sync, reg_sync, txen_sync;
-    logic       rdy, regulated, txen;
+    logic [1:0] rdy_sync, txen_sync;
+    logic       reg_sync;
+    logic       rdy, txen;
 
     logic [1:0] state, state_next;
     logic [2:0] count, count_next;
@@ -46,17 +47,16 @@ module gastack_ctrl (
     always_ff @(posedge CLK or posedge PD) begin
         if (PD) begin
             rdy_sync  <= 2'b00;
-            reg_sync  <= 2'b00;
+            reg_sync  <= 1'b0;
             txen_sync <= 2'b00;
         end else begin
             rdy_sync  <= {rdy_sync[0], RDY};
-            reg_sync  <= {reg_sync[0], REG};
+            reg_sync  <= REG;
             txen_sync <= {txen_sync[0], TXEN};
         end
     end
 
     assign rdy       = rdy_sync[1];
-    assign regulated = reg_sync[1];
     assign txen      = txen_sync[1];
 
     // Next state
@@ -148,10 +148,11 @@ module gastack_ctrl (
     assign BON   = b_on & ~a_on;
     assign AOFF  = a_off;
     assign BOFF  = b_off;
-    // PEN is the synchronised REG without a further register: each clock of
-    // delay lets the pump carry NEG about 0.02 VDD past the regulation trip.
-    // The oscillator's latch takes it up only between clock edges.
-    assign PEN   = ~(regulated | PD);
+    // REG stops the pump at once and restarts it a clock later. Each clock
+    // of delay lets the pump carry NEG about 0.02 VDD past the regulation
+    // trip. The oscillator's latch takes PEN up only while CLK is low, so an
+    // edge of REG at any time ends or starts whole phases.
+    assign PEN   = ~(REG | reg_sync | PD);
     assign READY = settled & ~(TXEN ^ tx);
 
 endmodule

@@ -20,8 +20,9 @@ node. Rounding of a node voltage near 1 V (2e-16 V) then becomes a
 current of tens of uA, which ngspice solves as if it were real. The
 junctions in the driver, level shifter and pump are now written with an
 area of 0.001 um2 and the area's capacitance carried on the perimeter
-(P + 1.02 A for pw2dn), which leaves under 1 nA of error. The core uses
-0.1 um2 for the same reason. With this change the pump meets its no-load
+(P + 1.02 A for pw2dn), which leaves under 1 nA of error. The core's
+p-well diodes, now in the wrapper gastack_switch, use 1e-5 um2 (note
+1.10). With this change the pump meets its no-load
 level at tt, ss_cold and ff_hot, and NEG returns to VSS in sleep.
 
 1.2 Controller flops misfiring in the whole macro
@@ -122,22 +123,37 @@ default chgtol of 10 fC, so their charge error never limits the step.
 The whole-macro decks now set chgtol to 0.1 fC, with trtol 1 and the
 trapezoidal rule.
 
-1.10 A wake run that never leaves its start (open)
--------------------------------------------------
+The 23 ns above was not one time step. The deck's ``.tran 1n 4.8u`` caps
+every step at 1 ns, and ngspice 45 applies the cap to every new step. A
+rerun of the same sequence at tt and 1.98 V with the options of that run
+(trtol 1 alone) took 4,168 points over its first microsecond, and its
+longest step was exactly 1.000 ns. CLK was high for 24.2 ns of its
+45.5 ns period there, so the 23 ns was most likely the interval between
+flop states read at a clock edge and at the next half clock. No raw file
+of the failing run was kept, so the reading cannot be checked against it.
 
-In the sign-off run, the wake deck at ss_cold with mismatch sample 3 hung:
-the operating point converged at once, with no gmin or source stepping,
-but the transient did not reach 0.2 ns in two and a half minutes of CPU,
-where the other samples pass 0.1 us in 6 s. A tighter minimum step
-(delmin 1e-14) gave no "timestep too small" report, and neither a loose
-truncation error (trtol 7), Gear integration, KLU, nor ngspice without the
-HSPICE compatibility mode got it going; the process stays busy. Its
-operating point put arm A's body line at 0.43 V: in sleep NEG is clamped
-to VSS, so neither body device of a driver conducts and the line floats on
-leakage. A nodeset holding both body lines at 0 V did not remove the hang. In the
-previous sign-off run, with an older controller netlist, sample 2 hung the
-same way. The ramp_high deck at ss_cold also crawled near 1.75 us of its
-2.5 us, in the sign-off run and in a copy run in 50 ns pieces, but it
-finished in 49 minutes. The cause of the hang is not found. The row
-wake_up_mismatch stays in ``signoff/pending`` with the figures of the
-other nine samples.
+1.10 A wake run held at its start by the core's well diodes
+-----------------------------------------------------------
+
+In the sign-off run the wake deck at ss_cold with mismatch sample 3 never
+reached PD release. In sleep NEG and the gate and body lines had no DC
+path, and the operating point of that sample left arm A's body line at
+0.43 V and NEG at 0.25 V, against 0.3 mV and 8 uV in sample 2. With the
+core's p-wells above the sources and drains of their FETs, most steps
+longer than 0.2 ps failed to converge within ngspice's 100 Newton
+iterations, and the first 300 time points reached only 18.5 ns. The
+cause is the series resistance of the kit's pw2dn model (note 1.1), which
+is 9 nohm at the former core area of 0.1 um2. The core alone stalled in
+the same way with its body line held at 0.1 to 0.43 V, and ran normally
+with the line at or below VSS, with the model's series resistance removed,
+or with an area of 1e-5 um2. Gear integration, gmin, looser abstol, reltol
+or vntol, and a larger iteration limit did not help. The core's pw2dn
+junctions are now written with an area of 1e-5 um2, and their capacitance
+stays on the perimeter. Sample 3 then woke in 1.88 us in a rerun of the
+sample's deck. Five of the other nine samples kept their wake time within
+0.2 ns, and four woke one clock (66 to 73 ns) later. In sample 2 an area of
+1e-7 um2 gave the same time as 1e-5 um2 within 0.1 ns, so the old figures
+carried the rounding error of note 1.1, which was 28 nA on a body line
+held at -1 V. Hold resistors from the lines to VSS, which the drivers now
+carry for the sleep state, also let sample 3 wake (1.72 us), but they
+leave that error in place, so both changes are kept.
