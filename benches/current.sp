@@ -26,7 +26,7 @@ vtxen txen_s 0 {vdd}
 
 * A tight truncation error: at the default the time step runs through the
 * controller's clock edges, and its flops misfire (design note 1.2).
-.option trtol=1 klu
+.option trtol=1
 .tran 1n 12u
 .save i(vsupply) v(ready) v(vdd_s) v(xdut.pen) v(xdut.ga) v(xdut.gb) v(xdut.neg)
 

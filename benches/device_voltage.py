@@ -10,7 +10,11 @@ DECK is the netlist as simulated (with its .include files), RAW an ngspice
 binary raw file of a transient that saved every node. Every MOSFET, diode and
 MIM capacitor inside an instance of a BLOCK subcircuit (default gastack_drv,
 gastack_shift and gastack_pump) is checked. Prints dev_ratio, the largest
-voltage over VDD, and the device and terminal pair that set it.
+voltage over VDD, and the device and terminal pair that set it. Prints also
+dev_cross_ratio, the same over the devices whose terminals reach both above
+and below VSS by a quarter of VDD, which are those that span the VDD and NEG
+domains (a logic gate's own edge overshoot does not reach that far), or says
+that no device does.
 """
 
 import itertools
@@ -21,6 +25,7 @@ import sys
 import numpy
 
 BLOCKS = ("gastack_drv", "gastack_shift", "gastack_pump")
+DOMAIN = 0.25
 GROUND = {"0", "gnd", "vss!"}
 
 # Terminals of the kit devices, in instance order
@@ -184,6 +189,20 @@ def worst(found, waves):
     return best
 
 
+def crossing(found, waves, vdd):
+    """The devices whose terminals reach both above +DOMAIN VDD and below -DOMAIN VDD."""
+    spanning = []
+    for entry in found:
+        nodes = [node for node in entry[3].values() if node != "0"]
+        if not all(node in waves for node in nodes):
+            raise InputError(f"a node of {entry[0]} is not in the raw file")
+        high = max([0.0] + [float(numpy.max(waves[node])) for node in nodes])
+        low = min([0.0] + [float(numpy.min(waves[node])) for node in nodes])
+        if high > DOMAIN * vdd and low < -DOMAIN * vdd:
+            spanning.append(entry)
+    return spanning
+
+
 def main(argv):
     if len(argv) < 4:
         raise InputError(__doc__.strip())
@@ -195,12 +214,26 @@ def main(argv):
     peak, path, pair = worst(found, waves)
     print(f"dev_peak_v = {peak:.4f}")
     print(f"dev_ratio = {peak / vdd:.4f}")
-    print(f"worst device: {path} {pair}")
-    if "time" in waves:
-        first, second = pair.split("-")
-        nodes = dict(next(entry[3] for entry in found if entry[0] == path), substrate="0")
-        swing = numpy.abs(waves.get(nodes[first], 0) - waves.get(nodes[second], 0))
-        print(f"worst at: {waves['time'][int(numpy.argmax(swing))] * 1e6:.4f} us")
+    print(f"worst device: {path} {pair}{when(found, waves, path, pair)}")
+    spanning = crossing(found, waves, vdd)
+    if not spanning:
+        print("no device spans the VDD and NEG domains, so dev_cross_ratio is not printed")
+        return
+    cross_peak, cross_path, cross_pair = worst(spanning, waves)
+    print(f"dev_cross_ratio = {cross_peak / vdd:.4f}")
+    print(f"worst crossing device: {cross_path} {cross_pair}{when(found, waves, cross_path, cross_pair)}")
+
+
+def when(found, waves, path, pair):
+    """ ' at T us', the time of a device pair's peak, where the raw file has a time."""
+    if "time" not in waves:
+        return ""
+    first, second = pair.split("-")
+    nodes = dict(next(entry[3] for entry in found if entry[0] == path), substrate="0")
+    length = len(waves["time"])
+    wave = lambda node: numpy.zeros(length) if node == "0" else waves[node]
+    swing = numpy.abs(wave(nodes[first]) - wave(nodes[second]))
+    return f" at {waves['time'][int(numpy.argmax(swing))] * 1e6:.4f} us"
 
 
 if __name__ == "__main__":

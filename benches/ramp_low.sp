@@ -17,11 +17,9 @@
 vpd pd_s 0 0
 .include include/ramp_ports.spice
 
-* A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire (design note 1.2). The
-* devices deck also tightens chgtol (design note 1.9), which doubles the
-* run time; here the sequence is checked by this deck's own figures,
-* which a misfire upsets.
+* The controller runs as kit cells, whose power-up states this deck is
+* about. A tight truncation error keeps its flops from misfiring (design
+* note 1.2), and the deck's own figures fail on a misfire.
 .option trtol=1
 .tran 1n {t_end}
 .save v(ready) v(xdut.ga) v(xdut.gb) v(xdut.rdy)

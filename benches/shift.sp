@@ -77,15 +77,16 @@ let vt = v(vdd)[0]
 * ------------------------------------------------------------------
 * Restore
 * ------------------------------------------------------------------
-* OUTB reaches 90 % of its rail (NEG for IN high, VSS for IN low)
+* The last time each OUTB is short of 90 % of its rail (NEG for IN high,
+* VSS for IN low). A latch that never recovers gives the run's length.
 let lr = 0.9*v(neg1)[0]
 let hr = 0.1*v(neg1)[0]
 let ld = 0.9*v(neg3)[0]
 let hd = 0.1*v(neg3)[0]
-meas tran r1 when v(outb1)=$&lr fall=last
-meas tran r2 when v(outb2)=$&hr rise=last
-meas tran r3 when v(outb3)=$&ld fall=last
-meas tran r4 when v(outb4)=$&hd rise=last
+let r1 = vecmax(time*(v(outb1) gt lr))
+let r2 = vecmax(time*(v(outb2) lt hr))
+let r3 = vecmax(time*(v(outb3) gt ld))
+let r4 = vecmax(time*(v(outb4) lt hd))
 compose rlist values $&r1 $&r2 $&r3 $&r4
 let restore_ns = 1e9*vecmax(rlist)
 print restore_ns

@@ -56,11 +56,11 @@ quit
 * ==================================================================
 * Negative rail
 * ==================================================================
-* Droop at the change of TXEN, from the shallowest level that regulation
-* let NEG reach before the change
-.meas tran neg_shallow max v(xdut.neg) from={t_tx - 1u} to={t_txen}
+* Droop at the change of TXEN: the highest NEG between the change and the
+* RX tone, from its level at the change
+.meas tran neg_change  find v(xdut.neg) at={t_txen}
 .meas tran neg_peak    max v(xdut.neg) from={t_txen} to={t_rx}
-.meas tran droop_v     param='neg_peak - neg_shallow'
+.meas tran droop_v     param='neg_peak - neg_change'
 
 * Deepest NEG while regulating, with the overshoot of each burst
 .meas tran neg_deepest       min v(xdut.neg) from={t_tx - 1u} to={t_sleep}

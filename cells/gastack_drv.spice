@@ -119,9 +119,9 @@ XRHB B    VSS  VSS sky130_fd_pr__res_high_po_0p35 l=1800
 * ==================================================================
 * Wells
 * ==================================================================
-* Junctions are given as perimeter alone (area 0.001 um2), because the kit's
+* Junctions are given as perimeter alone (area 1e-5 um2), because the kit's
 * series resistance of 0.9 nohm um2 turns voltage rounding into false current.
-XDP1 N    VSS  sky130_fd_pr__model__parasitic__diode_pw2dn area=0.001 perim=100.9
-XDP2 NEG  VSS  sky130_fd_pr__model__parasitic__diode_pw2dn area=0.001 perim=131.3
+XDP1 N    VSS  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-5 perim=100.9
+XDP2 NEG  VSS  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-5 perim=131.3
 
 .ends gastack_drv

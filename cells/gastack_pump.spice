@@ -59,8 +59,8 @@ XMS  NEG  CG   VSS  VSS sky130_fd_pr__pfet_01v8 w=4    l=0.15 as=1.16  ad=1.16  
 * ==================================================================
 * Wells
 * ==================================================================
-* Junctions are given as perimeter alone (area 0.001 um2), because the kit's
+* Junctions are given as perimeter alone (area 1e-5 um2), because the kit's
 * series resistance of 0.9 nohm um2 turns voltage rounding into false current.
-XDPW NEG  VSS  sky130_fd_pr__model__parasitic__diode_pw2dn area=0.001 perim=101.3
+XDPW NEG  VSS  sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-5 perim=101.3
 
 .ends gastack_pump

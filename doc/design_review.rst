@@ -144,3 +144,79 @@ run that covers it.
        phase is cut short.
      - Osc bench figure park_fault; the whole-macro benches run the pump in
        bursts.
+
+3 Second-stage review
+=====================
+
+The second-stage plan (after the first transistor-level cut) was read by a
+reviewer who had no part in it, looking for faults between the parts at
+limits, mode changes and against the budgets. The cases and what covers
+them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 13
+     - A sleep hold of the gate and body lines by one device gated from the
+       VDD domain conducts from a line at NEG when awake (7 to 186 uA for a
+       minimum nfet), which stalls NEG near -0.6 VDD at ss_cold.
+     - fatal
+     - Each gate and body line is held to VSS by a 1.8 Mohm res_high_po in
+       its driver, 1.1 uA from NEG at -0.84 VDD and 1.98 V with the resistor
+       at its low corner. No switched hold.
+     - Project rows sleep_lines (system bench, every corner) and
+       driver_neg_load (drv bench, at most 3.4 uA); wake_up at every corner
+       carries the holds' load.
+   * - 14
+     - A DC-defined level shifter within VDD: a write path through one
+       VSS-gated p-cascode carries its threshold plus the NEG depth
+       (2.44 V at tt and 1.98 V), and a lone speed-up capacitor needs a
+       coupling ratio of 0.84.
+     - serious
+     - The shifter is written from VSS, never from VDD. An nfet switch
+       grounds a node T, and an lvt pfet whose gate VB follows NEG, clamped
+       by a diode at depth, writes the latch node. VB is the biased middle
+       node that shares the span. The state follows IN at DC.
+     - Project rows shifter_restore (a start in the wrong state restored
+       within one 35 MHz clock), shifter_write, and the cross-domain device
+       rows (drv, pump, shift and system benches).
+   * - 15
+     - The 3.5 CPU-hour budget: the whole-macro decks at about 300 s of
+       CPU a simulated microsecond, with the wake mismatch runs, the ramps
+       at every corner and a merged deck at five points, come to about
+       300 CPU minutes.
+     - serious
+     - One merged whole-macro deck (system) gives loss, droop, regulation
+       depth, device voltages, the sleep lines and the sequence; the ramps
+       run at ss_cold and ff_hot; PD is released at 10 ns; the controller
+       runs as an Icarus co-simulation of its mapped netlist behind kit
+       cells in the wake, system and spur decks; KLU. Each change was
+       compared with a tight reference run (README, simulation cost).
+     - CI wall time and processor time, and the README's table of
+       recorded runs.
+   * - 16
+     - The diode wrapper above the drawn core: Magic holds the p-well to
+       deep n-well junction as a fixed 0.12 fF/um2, 51 fF on a series
+       p-well against 108 to 133 fF of the kit's junction.
+     - serious
+     - The core is signed off on the project's own extraction, Magic's
+       with its fixed well terms taken out, and the wrapper gastack_switch
+       adds the kit's whole junctions (doc/notes/gastack_core.rst). Magic's
+       deep n-well term alone is 38 to 70% above the kit's junction, so a
+       wrapper over Magic's netlist could not match it.
+     - Project row well_junctions (signoff/core.toml, at most 5%);
+       insertion_loss and gate_stress on the extracted core.
+   * - 17
+     - The RF wiring estimate as a fixed resistance: the kit's metal and
+       via resistances rise at the high corner and at 85 C.
+     - minor
+     - The layout script writes the estimate as the kit's res_generic
+       resistors and via models, so it follows the corner.
+     - Row insertion_loss on the extracted core at every corner; the
+       README gives the estimate at each corner.

@@ -14,6 +14,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import device_voltage  # noqa: E402
 
 DECK = os.path.join(HERE, "cases", "device_voltage.spice")
+CROSS_DECK = os.path.join(HERE, "cases", "device_voltage_cross.spice")
 SCRIPT = os.path.join(HERE, "..", "benches", "device_voltage.py")
 
 
@@ -63,7 +64,7 @@ class DeviceVoltage(unittest.TestCase):
                  "in": [0, 1.8, 0, 1.8], "out": [0, 0.9, 0, 0.9]}
         done = run(waves)
         self.assertEqual(done.returncode, 0, done.stderr)
-        self.assertIn("worst at: 0.0010 us", done.stdout)
+        self.assertIn("worst device: xdrv.xmn1 g-s at 0.0010 us", done.stdout)
 
     def test_sign_of_swing(self):
         # A negative excursion counts as much as a positive one
@@ -92,6 +93,27 @@ class DeviceVoltage(unittest.TestCase):
                                                  "in": numpy.array([1.8, 2.0]), "out": numpy.array([1.8, 2.0])})
         self.assertAlmostEqual(peak, 2.0)
         self.assertEqual(pair, "b-substrate")
+
+    def cross_waves(self, y_low):
+        return {"time": [0, 1e-9, 2e-9], "vdd": [1.8] * 3, "a": [0, 2.0, 0], "b": [1.8, 0, 1.8],
+                "x": [0, 1.0, 0], "y": [0, y_low, 0]}
+
+    def test_crossing_devices_apart(self):
+        # The nfet's 2.0 V edge overshoot stays between VSS and VDD, so only
+        # the capacitor from +1.0 V to -0.6 V spans the two domains
+        done = run(self.cross_waves(-0.6), CROSS_DECK)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(figure(done.stdout, "dev_ratio"), 2.0 / 1.8, places=3)
+        self.assertAlmostEqual(figure(done.stdout, "dev_cross_ratio"), 1.6 / 1.8, places=3)
+        self.assertIn("worst crossing device: xdrv.xc1 c0-c1 at 0.0010 us", done.stdout)
+
+    def test_no_crossing_device_has_no_figure(self):
+        # -0.3 V is less than a quarter of VDD below VSS, so no device spans
+        # the domains and the figure is left out rather than printed as zero
+        done = run(self.cross_waves(-0.3), CROSS_DECK)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("no device spans", done.stdout)
+        self.assertNotIn("dev_cross_ratio =", done.stdout)
 
     def test_missing_raw_fails(self):
         done = subprocess.run([sys.executable, SCRIPT, DECK, "/nonexistent/devices.raw", "1.8"], capture_output=True, text=True)

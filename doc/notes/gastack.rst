@@ -18,11 +18,11 @@ resistance of 0.9 nohm um2 over the junction area, so a junction of
 100 um2 has a conductance near 1e11 S between its terminal and its inner
 node. Rounding of a node voltage near 1 V (2e-16 V) then becomes a
 current of tens of uA, which ngspice solves as if it were real. The
-junctions in the driver, level shifter and pump are now written with an
+junctions in the driver, level shifter and pump were written with an
 area of 0.001 um2 and the area's capacitance carried on the perimeter
-(P + 1.02 A for pw2dn), which leaves under 1 nA of error. The core's
-p-well diodes, now in the wrapper gastack_switch, use 1e-5 um2 (note
-1.10). With this change the pump meets its no-load
+(P + 1.02 A for pw2dn), which left under 1 nA of error. Since note 1.10
+every p-well junction, including the core's in the wrapper
+gastack_switch, uses 1e-5 um2. With this change the pump meets its no-load
 level at tt, ss_cold and ff_hot, and NEG returns to VSS in sleep.
 
 1.2 Controller flops misfiring in the whole macro
@@ -66,7 +66,9 @@ operating point with both arms set (rf, p1db, stress, harmonics, ready)
 give the latch nodes a nodeset that matches the last input edge. In the
 whole macro the latch is set by real edges after PD is released. The
 latch holding its state only as long as nothing upsets it is an open
-point of the level shifter, listed in ``signoff/pending``.
+point of the level shifter. The reworked shifter follows its input at DC,
+so an operating point finds its state and the nodesets are gone
+(doc/notes/gastack_shift.rst).
 
 1.6 Nodeset lost to gmin stepping
 ---------------------------------
@@ -80,7 +82,9 @@ body went to NEG. The ready bench and ``benches/include/arms.spice`` now
 set the latch nodes, the shifter outputs and the arms' gate and body
 lines, from which Newton converges at once (no gmin stepping in a sweep
 of NEG from -0.85 V to -1.2 V at ss_hot). The ready bench also holds NEG
-10 mV past each trip, where the detector has a single state.
+10 mV past each trip, where the detector has a single state. The latch
+nodesets went with the shifter rework; the arm lines now start from the
+shifter's DC state.
 
 1.7 Supply parameter overridden in the decks
 --------------------------------------------
@@ -157,3 +161,53 @@ carried the rounding error of note 1.1, which was 28 nA on a body line
 held at -1 V. Hold resistors from the lines to VSS, which the drivers now
 carry for the sleep state, also let sample 3 wake (1.72 us), but they
 leave that error in place, so both changes are kept.
+
+1.11 Device voltage at logic edges (out of reach as written)
+------------------------------------------------------------
+
+The rows device_voltage, device_voltage_typical, driver_device_voltage and
+pump_device_voltage take the largest terminal-pair voltage of every device
+in the drivers, level shifters and pump, over VDD, and ask for at most 1.
+After the level shifter lost its kick capacitors the whole-macro figure fell
+from 1.375 to 1.036 (ff_hot) and 1.044 (tt, 1.98 V), and every pair above
+VDD is a VDD-domain logic node (NR, PUB, PU, AON, BON) pushed past its rail
+by the gate-drain capacitance of the gate it drives, or its own input's
+edge. A pair of minimum kit inverters at tt and 1.98 V, with Gear
+integration and a 1 ps step, overshoots VDD by 72 mV for a 100 ps input
+edge, 26 mV for 300 ps, 7.7 mV for 1 ns and 2.4 mV for 3 ns. Any device
+that is off between two full-swing nodes holds exactly VDD in its static
+state, so the figure cannot read 1.0000 while the blocks hold CMOS logic.
+
+Three changes were tried against the figure. The shifter rework removed
+the 2.72 V of the kick capacitor (1.375 to 1.05). Gear integration in
+place of the trapezoidal rule left the whole-macro peak where it was
+(2.0698 V against 2.0674 V at tt and 1.98 V), so the overshoot is not
+integration ringing. A capacitor on the pump holder's gate limited the
+bootstrap (the holder from 1.04 to within the pump's 1.03). The devices
+whose terminals span the VDD and NEG domains, which the rows were written
+for (design review, finding 4), peak at 1.011 to 1.013 VDD, set by N2's
+gate-drain pair for a few nanoseconds as PD rises: GN dips 8 mV below VSS
+as AON falls while G is still 14 mV above VDD. The post-processor prints
+that figure as dev_cross_ratio. The four rows stay in signoff/pending with
+their best figures.
+
+1.12 Regulation overshoot and the shallow regulation level
+----------------------------------------------------------
+
+With the merged whole-macro deck, whose window for regulation_depth now
+starts before the end of the wake-up burst, NEG reached 0.846 VDD at tt.
+REG rose at 0.80 VDD during the fast wake-up slope, and the two
+synchroniser stages let the pump run two more phases of about 0.02 VDD
+each. At the crossing of ff, 1.62 V and 85 C the regulation level was
+0.720 VDD at nominal and fell to 0.714 over mismatch, against 0.72, so
+the level could not simply move deeper. REG now stops the pump at once:
+PEN is low while REG or its single synchroniser stage is high, and the
+oscillator's latch, transparent only while CLK is low, turns an edge of
+REG at any time into whole phases. The pump restarts one clock after REG
+falls. The deepest NEG at tt fell to 0.806 VDD, and the detector's REG
+tap then moved 0.015 VDD deeper (6.9 kohm from the upper leg to the pair
+between the taps, the RDY tap unchanged). At ff, 1.62 V and 85 C the
+regulation level is 0.734 VDD at nominal and 0.725 to 0.747 over ten
+mismatch samples (`signoff sim signoff/gastack.toml det --corner ff_hot
+--at vdd=1.62 --samples 10`, schematic), which the rows
+regulation_level_crossing and ready_trip_crossing keep.

@@ -62,8 +62,8 @@ The sizes that set the figures are given in the following table.
 Part                  Size                              Reason
 ====================  ================================  ==========================================
 lower leg             14 x 0.35/97.50 um res_high_po    1.37 Mohm, sets the RDY tap
-between the taps      2 x 0.35/108.47 um                218 kohm, spaces the two trips
-upper leg             6 x 0.35/103.6 um                 625 kohm, sets the REG tap
+between the taps      2 x 0.35/111.92 um                225 kohm, spaces the two trips
+upper leg             6 x 0.35/102.45 um                618 kohm, sets the REG tap
 RDY hysteresis        2 x 0.35/92.71 um                 186 kohm, release near -0.39 VDD
 REG hysteresis        0.35/7.28 um                      8 kohm, about 25 mV at tt
 first stage           nfet_01v8_lvt 0.5/6, pfet lvt     trip near 0.40 VDD, 0.7 uA at tt
@@ -120,7 +120,14 @@ tt             5        0.577 to 0.584   0.780 to 0.796   0.198 to 0.215
 ss_cold        10       0.574 to 0.591   0.776 to 0.800   0.191 to 0.221
 =============  =======  ===============  ===============  ===============
 
-At the supply crossings, ff at 1.62 V and 85 C gives 0.539, 0.357, 0.738
+Since then 6.9 kohm moved from the upper leg to the pair between the taps,
+which puts REG 0.015 VDD deeper and leaves RDY where it was (whole-macro
+notes, 1.12). ``signoff sim signoff/gastack.toml det`` (schematic) gave
+reg_trip 0.780 (tt), 0.758 (ss_hot), 0.783 (ss_cold) and 0.770 (ff_hot),
+with rdy_trip unchanged, and at ff, 1.62 V and 85 C 0.734 at nominal and
+0.725 to 0.747 over ten mismatch samples, rdy_trip 0.518 to 0.533.
+
+Before that change, at the supply crossings, ff at 1.62 V and 85 C gave 0.539, 0.357, 0.738
 and 0.714 (RDY trip, RDY release, REG trip, REG release), and ss at
 1.98 V and -20 C gives 0.613, 0.422, 0.820 and 0.796. Passives at the
 corner opposite the transistors were not run. A transient at ff, 1.98 V
