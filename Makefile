@@ -12,8 +12,8 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: all logic layout test check
 
 # Whole macro at typical
-all: logic
-	signoff sim $(CONFIG) system --corner tt
+all: logic layout
+	signoff sim $(CONFIG) system --corner tt --samples 0
 
 # Controller netlist, as kit cells and as an Icarus image
 logic: $(CTRL).spice $(CTRL).vvp

@@ -23,7 +23,10 @@ vtxen txen_s 0 {vdd}
 .include include/macro_ports.spice
 
 * A tight truncation error resolves the latches' edges (design note 1.2).
-.option trtol=1 klu
+* The operating point of the sleeping macro needs more than ngspice's
+* 100 Newton iterations at the hot corners, and the fallback after a
+* failed one is a transient that can leave a latch unsettled.
+.option trtol=1 klu itl1=500
 .tran 1n 12u
 .save v(ant) v(ready) v(vdd_s) v(xdut.clk) v(xdut.ph1) v(xdut.pen)
 

@@ -31,7 +31,10 @@ vtxen txen_s 0 pwl(0 {vdd} {t_txen} {vdd} {t_txen + t_edge} 0 {t_back} 0 {t_back
 
 * A tight truncation error resolves the latches' edges and the tones
 * (design notes 1.2 and 1.3). Every node is kept for the device check.
-.option trtol=1 klu
+* The operating point of the sleeping macro needs more than ngspice's
+* 100 Newton iterations at the hot corners, and the fallback after a
+* failed one is a transient that can leave a latch unsettled.
+.option trtol=1 klu itl1=500
 .tran 1n {t_stop}
 
 .control

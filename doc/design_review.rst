@@ -61,10 +61,11 @@ row or run that covers it. Rows marked pending are listed in
      - Keepers hold each blocking pair's middle node at VSS; each cascode
        in a well tied to its own source; the clamp's gate never more than VDD
        from its source.
-     - Project row device_voltage (devices bench: largest terminal-pair and
-       well-junction voltage of every driver, level shifter, pump and clamp
-       device over the whole-macro sequence at 1.98 V); dev_ratio of the drv
-       and pump benches.
+     - Project rows device_voltage and device_voltage_typical (system
+       bench at 1.98 V), driver_device_voltage and pump_device_voltage.
+       They are out of reach as written, because logic feed-through alone
+       takes every bench past VDD; the devices that span the VDD and NEG
+       domains peak at 1.004 to 1.013 VDD (doc/notes/gastack.rst, 1.11).
    * - 5
      - Supply ramp with PD low or undriven: the flops start at random, so
        READY can read 1 with NEG at 0 V and both arms can be on.

@@ -211,3 +211,21 @@ regulation level is 0.734 VDD at nominal and 0.725 to 0.747 over ten
 mismatch samples (`signoff sim signoff/gastack.toml det --corner ff_hot
 --at vdd=1.62 --samples 10`, schematic), which the rows
 regulation_level_crossing and ready_trip_crossing keep.
+
+1.13 The controller in Icarus
+-----------------------------
+
+The first co-simulated wake run at tt raised READY at 0.82 us, 0.11 us
+before the run with the controller as kit cells. The input bridges had a
+band from 0.45 to 0.55 VDD in which they give an unknown level, so every
+clock edge passed through the unknown state, and the kit's flop models took
+such an edge as a clock with an unknown D. The count register went unknown
+and the settle state ended early. The bridges now switch at VDD/2 with no
+band, and the wake time matched the kit-cell run within 1 ns. Before
+Icarus has run, at the operating point, the output bridges give their
+undefined level, which is now VSS (the state that PD sets), and EN and
+SLEEP come straight from PD through the mapped netlist's own inv_1 and
+buf_1, so the sleeping macro's operating point is the one the kit cells
+give. Choosing the controller with an `.if` on a parameter inside the top
+level broke ngspice's parameter handling of the kit's model files, so each
+deck includes the controller it uses.

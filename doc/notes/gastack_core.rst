@@ -84,8 +84,10 @@ The wrapper's junction diodes are sized in section 5. The kit's pw2dn
 diode gives its area term a series resistance of 0.9 nohm um2. At a
 floating p-well that is about 5e11 S, and ngspice rounds the 30 kohm or
 100 kohm bias path away against it, so an off body drifts from NEG toward
-0 V. Each p-well diode therefore has an area of 0.1 um2 and carries the
-well's capacitance on its perimeter. The ps2dn diodes have their anode on
+0 V. Each p-well diode therefore has an area of 1e-5 um2 and carries the
+well's capacitance on its perimeter. An area of 0.1 um2, used first, still
+stalled the transient whenever a body line sat above VSS (whole-macro
+notes, 1.10). The ps2dn diodes have their anode on
 VSS, where the rounding does no harm, and carry their perimeter on the area
 term instead, because ngspice steps the sidewall charge at forward bias
 (section 10).
