@@ -25,10 +25,12 @@ vtxen txen_s 0 {vdd}
 .include include/macro_ports.spice
 
 * A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire (design note 1.2).
-.option trtol=1
+* controller's clock edges, and its flops misfire (design note 1.2). Gear
+* integration: under the trapezoidal rule PEN rang from step to step after
+* each fall, and two of the flops flipped between clocks (design note 1.14).
+.option trtol=1 method=gear
 .tran 1n 12u
-.save i(vsupply) v(ready) v(vdd_s) v(xdut.pen) v(xdut.ga) v(xdut.gb) v(xdut.neg)
+.save i(vsupply) v(ready) v(vdd_s) v(xdut.pen) v(xdut.ga) v(xdut.gb) v(xdut.neg) v(xdut.rdy) v(xdut.clk)
 
 * ==================================================================
 * Figures
@@ -61,13 +63,21 @@ let active_ua = -active_mean*1e6
 let cycle_us = (cycle_end - cycle_start)*1e6
 print sleep_ua active_ua cycle_us
 
-* Sequence: at the end of the cycle, READY high, arm A on and arm B off
+* Sequence: READY rises at the ninth clock after RDY (two synchroniser
+* stages, the step into SETTLE and six clocks in SETTLE), or the tenth if
+* RDY comes too late for the first; and at the end of the cycle READY is
+* high, arm A on and arm B off. A flop that flips between clocks moves
+* READY and the regulation cycle, and with them active_ua.
+meas tran rdy_at   when v(xdut.rdy)=$&half rise=1
+meas tran clock_9  when v(xdut.clk)=$&half rise=9 from=$&rdy_at
+meas tran clock_10 when v(xdut.clk)=$&half rise=10 from=$&rdy_at
+let ready_off_clock = (ready_at lt clock_9) or (ready_at gt clock_10 + 5n)
 let last = length(time) - 1
 let ready_end = v(ready)[$&last]
 let ga_end = v(xdut.ga)[$&last]
 let gb_end = v(xdut.gb)[$&last]
 let neg_end = v(xdut.neg)[$&last]
-let sequence_fault = (ready_end lt half) or (ga_end lt 0.9*supply) or (gb_end gt neg_end + 0.1*supply)
+let sequence_fault = ready_off_clock or (ready_end lt half) or (ga_end lt 0.9*supply) or (gb_end gt neg_end + 0.1*supply)
 print sequence_fault
 quit
 .endc

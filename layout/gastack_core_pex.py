@@ -99,6 +99,10 @@ def main(magic, junctions, schematic, out):
         text.append(f"XM{n} {drain} {gate} {source} {body} {model} w={fet['w']:.6g} l={length} nf={fet['nf']:.0f} "
                     f"ad={fet['ad']:.6g} as={fet['as']:.6g} pd={fet['pd']:.6g} ps={fet['ps']:.6g}")
     text += others
+    # Magic writes the capacitors in an order that changes from run to run,
+    # and the order of a netlist sets ngspice's matrix and so the rounding of
+    # every run; sorted, the same layout gives the same netlist.
+    capacitors = sorted((min(a, b), max(a, b), value) for a, b, value in capacitors)
     text += [f"C{n} {a} {b} {value:.6g}" for n, (a, b, value) in enumerate(capacitors)]
     text += [".ends gastack_core", ""]
     with open(out, "w") as file:

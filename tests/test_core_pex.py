@@ -83,6 +83,20 @@ class CorePex(unittest.TestCase):
         self.assertIn(".subckt gastack_core ANT G1 VSS B1 DNW", text)
         self.assertIn("X3 N1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=24.16", text)
 
+    def test_capacitors_in_the_same_order_from_any_order(self):
+        # Magic's order changes from run to run; the netlist must not
+        lines = case(MAGIC).splitlines()
+        caps = [line for line in lines if line.startswith("C")]
+        shuffled = [line for line in lines if not line.startswith("C")]
+        shuffled[-1:-1] = [caps[2], caps[0].replace("B1 DNW", "DNW B1"), caps[1]]
+        code, first, error = run()
+        self.assertEqual(code, 0, error)
+        code, second, error = run(magic=written("\n".join(shuffled) + "\n"))
+        self.assertEqual(code, 0, error)
+        self.assertEqual(first, second)
+        self.assertEqual([line.split()[0] for line in first.splitlines() if line.startswith("C")],
+                         ["C0", "C1", "C2"])
+
     def test_junction_larger_than_capacitor_fails(self):
         junctions = written("junction B1 DNW 2000\njunction DNW VSS 1500\n")
         code, text, error = run(junctions=junctions)

@@ -124,8 +124,10 @@ help: the count flops then lost a bit with CLK low, and one inner node
 of a flop stood at 2.5 V. The cause is the charge tolerance of the time
 step control. A flop's inner nodes hold a few fC, less than ngspice's
 default chgtol of 10 fC, so their charge error never limits the step.
-The whole-macro decks now set chgtol to 0.1 fC, with trtol 1 and the
-trapezoidal rule.
+The devices deck then set chgtol to 0.1 fC, with trtol 1 and the
+trapezoidal rule. That deck has since gone into the system deck, which
+runs the controller in Icarus (note 1.13); the current deck, which keeps
+the kit cells, is covered by note 1.14.
 
 The 23 ns above was not one time step. The deck's ``.tran 1n 4.8u`` caps
 every step at 1 ns, and ngspice 45 applies the cap to every new step. A
@@ -229,3 +231,33 @@ buf_1, so the sleeping macro's operating point is the one the kit cells
 give. Choosing the controller with an `.if` on a parameter inside the top
 level broke ngspice's parameter handling of the kit's model files, so each
 deck includes the controller it uses.
+
+1.14 Flops flipping between clocks in the current deck
+------------------------------------------------------
+
+Two `make check` runs of the same commit gave active_current 33.9 and
+37.2 uA. The current deck's run folders were identical except for the
+order of the capacitors in the extracted core, which Magic writes in a
+different order from one extraction to the next; ngspice orders its
+matrix from the netlist, so the rounding of the whole run changed with it.
+In the run that read 37.2 uA READY rose at 2.03 us instead of 1.24 us and
+the regulation cycle was 0.72 us instead of 1.26 us; the deck's sequence
+check, which looked only at the end of the run, passed. A rerun of that
+run folder with every node saved showed the cause. Under the trapezoidal
+rule PEN rang by 10 mV from step to step after it fell, and in one step of
+0.33 ns, with CLK low, two count flops of the controller fell from 1.8 to
+0.55 V; the next clock edge left the state machine in SETTLE with a wrong
+count, and it reached ACTIVE 17 clocks late.
+
+The extraction is now written with its capacitors sorted, so the same
+layout gives the same netlist, and the core's tests check it. The same
+run folder was rerun twice more. With Gear integration READY rose at
+1.2356 us and active_current read 32.65 uA in 1,262 s; with chgtol at
+0.1 fC on the trapezoidal rule (note 1.9), at 1.2335 us and 32.63 uA in
+1,911 s. The current deck now uses Gear integration, which agrees with
+the tight charge tolerance within 0.1% at two thirds of its time, and its
+sequence figure also fails when READY does not rise at the ninth or tenth
+clock after RDY, which is where the controller raises it. The supply-ramp
+decks stay on the trapezoidal rule with trtol 1, because ramp_low is
+already the longest run of the check; a flip there that turns both arms
+on or raises READY early fails their figures.
