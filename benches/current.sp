@@ -25,10 +25,11 @@ vtxen txen_s 0 {vdd}
 .include include/macro_ports.spice
 
 * A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire (design note 1.2). Gear
-* integration: under the trapezoidal rule PEN rang from step to step after
-* each fall, and two of the flops flipped between clocks (design note 1.14).
-.option trtol=1 method=gear
+* controller's clock edges, and its flops misfire (design note 1.2). The
+* sequence figure below fails a flop that flips between clocks (design
+* note 1.14); Gear integration, which cured that, holds driver B's was-on
+* latch at the metastable point where the operating point leaves it.
+.option trtol=1
 .tran 1n 12u
 .save i(vsupply) v(ready) v(vdd_s) v(xdut.pen) v(xdut.ga) v(xdut.gb) v(xdut.neg) v(xdut.rdy) v(xdut.clk)
 
