@@ -24,12 +24,14 @@ vtxen txen_s 0 {vdd}
 
 .include include/macro_ports.spice
 
-* A tight truncation error: at the default the time step runs through the
-* controller's clock edges, and its flops misfire (design note 1.2). The
-* sequence figure below fails a flop that flips between clocks (design
-* note 1.14); Gear integration, which cured that, holds driver B's was-on
-* latch at the metastable point where the operating point leaves it.
-.option trtol=1
+* A tight truncation error on small charges: a flop's inner nodes hold a
+* few fC, under ngspice's default chgtol of 10 fC, so at the defaults the
+* time step runs through the controller's clock edges and its flops
+* misfire or flip between clocks (design notes 1.2, 1.9 and 1.14). The
+* sequence figure below fails such a flip. Gear integration is not used:
+* it holds driver B's was-on latch at the metastable point where the
+* operating point leaves it.
+.option trtol=1 chgtol=1e-16
 .tran 1n 12u
 .save i(vsupply) v(ready) v(vdd_s) v(xdut.pen) v(xdut.ga) v(xdut.gb) v(xdut.neg) v(xdut.rdy) v(xdut.clk)
 
