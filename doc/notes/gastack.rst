@@ -254,10 +254,31 @@ layout gives the same netlist, and the core's tests check it. The same
 run folder was rerun twice more. With Gear integration READY rose at
 1.2356 us and active_current read 32.65 uA in 1,262 s; with chgtol at
 0.1 fC on the trapezoidal rule (note 1.9), at 1.2335 us and 32.63 uA in
-1,911 s. The current deck now uses Gear integration, which agrees with
-the tight charge tolerance within 0.1% at two thirds of its time, and its
-sequence figure also fails when READY does not rise at the ninth or tenth
-clock after RDY, which is where the controller raises it. The supply-ramp
-decks stay on the trapezoidal rule with trtol 1, because ramp_low is
-already the longest run of the check; a flip there that turns both arms
-on or raises READY early fails their figures.
+1,911 s. The current deck's sequence figure now also fails when READY does
+not rise at the ninth or tenth clock after RDY, which is where the
+controller raises it; on the failing run folder it reads 1.
+
+Gear integration was not kept. In a `make check` with it, sleep_current
+read 43.9 uA: the operating point of the sleeping macro puts driver B's
+was-on latch (WQ and WQB, two cross-coupled NOR gates whose inputs are
+both low in sleep) at its metastable point, 0.825 V on both sides, where
+it draws 44 uA. Under the trapezoidal rule the latch leaves that point
+within the first 0.1 us and the sleep mean reads 0.03 uA, as any real
+latch would; Gear integration damps the departure, and the latch stays
+there for the whole sleep window. The chgtol run also left it.
+
+The trapezoidal rule with trtol 1 alone, on the extraction in its fixed
+order, flipped the count flops again: READY rose at 1.470 us, five clocks
+late, and the new sequence figure read 1. The current deck now sets
+chgtol to 0.1 fC, the cure of note 1.9, and is the longest run of the
+check. The supply-ramp decks stay on the trapezoidal rule with trtol 1,
+as ramp_low is already the second longest run; a flip there that turns
+both arms on or raises READY early fails their figures, and a flip that
+does neither is not caught.
+
+The was-on latch has no defined state in sleep: the controller's reset
+puts both arms in the ground state, with ON and OFF low, so the latch
+keeps whatever it held, or, at an operating point, neither. It is not
+cleared by PD because gastack_drv has no sleep input. The next revision
+of the driver should clear it in sleep; it is listed in signoff/pending
+as drv_sleep_clear.

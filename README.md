@@ -262,6 +262,21 @@ tone. It errs towards more loss, so function and function_typical are
 judged on the pessimistic side; insertion_loss and isolation come from AC
 benches and are not affected.
 
+Two `make check` runs of one commit once read active_current 33.9 and
+37.2 uA, because Magic wrote the extracted core's capacitors in a
+different order each time and, in one of the two orders, two of the
+controller's flops flipped between clocks in the current deck, which holds
+the controller as kit cells (design note 1.14). The extraction is now
+written in a fixed order, and the current deck's sequence figure fails
+when READY does not rise at the ninth or tenth clock after RDY. On the
+failing run folder Gear integration (1,262 s) and a 0.1 fC charge
+tolerance (1,911 s) both put READY back on its clock and read 32.65 and
+32.63 uA, but Gear integration holds a driver latch at the metastable
+point where the operating point leaves it (43.9 uA asleep), and the
+trapezoidal rule with trtol 1 alone flipped the flops again on the fixed
+order (READY five clocks late, caught by the sequence figure). The current
+deck therefore sets chgtol to 0.1 fC and is the longest run of the check.
+
 ## 5 Use
 
 Two commands do all the set-up and work on a fresh machine with the tools
