@@ -184,7 +184,7 @@ sleep current at the hot crossing is the leakage noted in section 2.
 minutes of wall time on 8 cores and 145 minutes of processor time, against
 an aim of 3.5 hours so that CI ends within 120 minutes on 2 cores. The wall
 time misses the aim of 30 minutes on 8 cores: the current deck, with its
-0.1 fC charge tolerance, runs alone for its last 20 minutes. The recorded runs of that check are given in
+0.1 fC charge tolerance, runs alone for its last 15 minutes. The recorded runs of that check are given in
 the following table, with each run's time from its deck's creation to its
 last log, which equals its processor time while no more runs than cores
 are going.
