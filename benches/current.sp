@@ -24,14 +24,19 @@ vtxen txen_s 0 {vdd}
 
 .include include/macro_ports.spice
 
-* A tight truncation error on small charges: a flop's inner nodes hold a
-* few fC, under ngspice's default chgtol of 10 fC, so at the defaults the
-* time step runs through the controller's clock edges and its flops
-* misfire or flip between clocks (design notes 1.2, 1.9 and 1.14). The
-* sequence figure below fails such a flip. Gear integration is not used:
-* it holds driver B's was-on latch at the metastable point where the
-* operating point leaves it.
-.option trtol=1 chgtol=1e-16
+* The controller's flops hold a few fC on their inner nodes, under
+* ngspice's default chgtol of 10 fC, so at the defaults the time step runs
+* through the controller's clock edges and its flops misfire or flip
+* between clocks (design notes 1.2, 1.9 and 1.14). At 1 fC, with KLU, this
+* deck and the system deck with the controller as kit cells gave the READY
+* time, the active current and the sequence of reference runs at 0.1 fC
+* and a ten times tighter reltol (design note 1.15). The sequence figure
+* below fails a flip.
+* The drivers' was-on latches start cleared, the state they power up in,
+* held there for the operating point, at which Sparse finds driver B's at
+* its metastable point.
+.ic v(xdut.xdrva.wq)=0 v(xdut.xdrvb.wq)=0
+.option trtol=1 chgtol=1e-15 klu
 .tran 1n 12u
 .save i(vsupply) v(ready) v(vdd_s) v(xdut.pen) v(xdut.ga) v(xdut.gb) v(xdut.neg) v(xdut.rdy) v(xdut.clk)
 

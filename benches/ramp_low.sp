@@ -18,9 +18,10 @@ vpd pd_s 0 0
 .include include/ramp_ports.spice
 
 * The controller runs as kit cells, whose power-up states this deck is
-* about. A tight truncation error keeps its flops from misfiring (design
-* note 1.2), and the deck's own figures fail on a misfire.
-.option trtol=1
+* about. A charge tolerance of 1 fC, under the few fC that a flop's inner
+* nodes hold, keeps its flops from misfiring with KLU (design notes 1.2,
+* 1.9 and 1.15), and the deck's own figures fail on a misfire.
+.option trtol=1 chgtol=1e-15 klu
 .tran 1n {t_end}
 .save v(ready) v(xdut.ga) v(xdut.gb) v(xdut.rdy)
 

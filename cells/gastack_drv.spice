@@ -74,8 +74,12 @@ XCS4 LP1  VDD  sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCS5 LP3  VDD  sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCS6 GK1  VDD  sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XCS7 GK2  VDD  sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XCS8 WQ   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCS9 WQB  VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* was-on latch loads: WQ's to VSS and WQB's to VDD, so the latch powers up
+* cleared as the supply ramps; in sleep it keeps the last mode, which tells
+* GN whether G is to be taken down from VDD
+XCS8 WQ   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 18 fF, several times the node, holds WQ at VSS as VDD rises
+XCS9 WQB  VDD  sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 18 fF, lifts WQB with VDD
 
 * ==================================================================
 * NEG domain control

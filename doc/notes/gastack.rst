@@ -1,6 +1,6 @@
-=======================
+=========================
 gastack whole-macro notes
-=======================
+=========================
 
 1 Design failures
 =================
@@ -276,9 +276,75 @@ as ramp_low is already the second longest run; a flip there that turns
 both arms on or raises READY early fails their figures, and a flip that
 does neither is not caught.
 
-The was-on latch has no defined state in sleep: the controller's reset
-puts both arms in the ground state, with ON and OFF low, so the latch
-keeps whatever it held, or, at an operating point, neither. It is not
-cleared by PD because gastack_drv has no sleep input. The next revision
-of the driver should clear it in sleep; it is listed in signoff/pending
-as drv_sleep_clear.
+The was-on latch keeps its state in sleep by design, and it now powers up
+cleared; note 1.15 gives the runs.
+
+1.15 The kit-cell decks at 1 fC with KLU, and the was-on latch
+---------------------------------------------------------------
+
+At 0.1 fC the current deck took 2,059 s in the clean-clone check of note
+1.14 and ran alone for its last 15 minutes, so the check took 40 minutes
+on 8 cores. The current deck's run folder from a later clean clone was
+rerun by ngspice at tt with signoff's start-up file and the options
+below, one thread each, up to six runs at a time on 8 cores (schematic,
+the core extracted, the driver as it was before this note).
+
+====================================== ========= ======== ======== =======
+Options (trapezoidal unless stated)    READY     Active   Asleep   Seconds
+====================================== ========= ======== ======== =======
+Sparse, chgtol 0.1 fC (the check)      1.2335 us 32.63 uA 0.037 uA 2,059
+KLU, chgtol 0.1 fC                     1.2335 us 32.50 uA 0.021 uA 1,174
+Sparse, chgtol 1 fC                    1.2342 us 32.64 uA 0.037 uA 1,331
+KLU, chgtol 1 fC                       1.2342 us 32.69 uA 0.021 uA 805
+KLU, Gear, default chgtol              1.2355 us 32.66 uA 0.021 uA 697
+====================================== ========= ======== ======== =======
+
+The asleep figures differ with the solver, not the tolerance. Sparse's
+operating point puts driver B's was-on latch at its metastable point,
+0.8255 V on WQ and WQB, and the sleep mean from 0.1 to 0.3 us takes in
+the tail of its departure; KLU's puts both latches set.
+
+Gear with KLU was the cheapest, but the system deck at tt and 1.98 V with
+the controller as kit cells on Gear and KLU raised READY at 1.19 us
+instead of 0.90 us and ended the return from RX to TX with READY low, as
+Gear did on the devices deck of note 1.9. The same deck, trapezoidal
+with trtol 1 and KLU, gave the following, against the reference run of
+README section 4 (Sparse, chgtol 0.1 fC, reltol 1e-4).
+
+====================== ========= ========= =========== ======== =======
+Run                    Loss      Wake      Deepest NEG Sequence Seconds
+====================== ========= ========= =========== ======== =======
+KLU, chgtol 1 fC       1.1393 dB 0.9050 us 0.8224 VDD  right    1,431
+KLU, chgtol 0.1 fC     1.1066 dB 0.9045 us 0.8224 VDD  right    2,055
+reference              1.0846 dB 0.9043 us 0.8224 VDD  right    6,620
+KLU, Gear              1.1483 dB 1.1824 us 0.8203 VDD  wrong    1,272
+====================== ========= ========= =========== ======== =======
+
+The current deck's own reference, on the present driver (below), at
+0.1 fC and reltol 1e-4 on Sparse, raised READY at 1.2334 us and read
+32.685 uA active, 0.0218 uA asleep and a cycle of 1.1522 us, in 3,664 s
+and 91,029 time points. The deck as now written, at 1 fC with KLU, reads
+1.2342 us, 32.708 uA, 0.0218 uA and 1.1535 us (`signoff sim
+signoff/gastack.toml current --corner tt`, 723 s with other runs going).
+
+The current deck and both supply-ramp decks now run the trapezoidal rule
+with trtol 1, chgtol 1 fC and KLU. The ramps were at the default chgtol
+on Sparse, where a flip that neither turned both arms on nor raised READY
+early went uncaught. ramp_low took 407 and 615 s at ss_cold and ff_hot
+against 398 and 703 s before, with the same figures (both_on 0.1151 and
+-1.365 V, unsafe_pd_low 0), and ramp_high 57 and 47 s.
+
+The current deck also holds both drivers' was-on latches cleared at its
+operating point (`.ic`), the state in which they now power up, so its
+start does not depend on the solver. The latch keeps its state in sleep
+by design: when PD rises the controller's reset puts both arms in the
+ground state, and the latch is what raises GN so that the gate line of
+an arm that was on is taken down from VDD through N2, while an arm that
+was off comes up from NEG through N2 with GN low (gastack_drv.rst,
+section 2). A clear in sleep would leave an arm that was on floating at
+VDD on its 1.8 Mohm hold, and a set in sleep would put VDD on N2's gate
+with G still at NEG. The state is therefore open only as the supply
+first rises. WQB's load capacitor now goes to VDD instead of VSS, so the
+latch powers up cleared (gastack_drv.rst, section 4), and either state
+is safe at power-up, as G, B and NEG start at VSS and the first off or
+on sets it.

@@ -73,6 +73,12 @@ from off, which only happens at sleep, leaves N2's gate at VSS, and G
 rises through N2 and its junction to about -0.5 V and then follows NEG
 back to VSS.
 
+The latch keeps its state in sleep, which is what takes an arm that was
+on when PD rose down from VDD through N2. Its state is open only as the
+supply first rises. Its load capacitors, WQ's to VSS and WQB's to VDD,
+make it power up cleared, and either state is safe then, because G, B
+and NEG start at VSS and the first off or on sets it.
+
 The shifter follows its input at DC, so the NEG path takes the state of
 OFF as NEG opens at wake, and a state lost to an upset is rewritten
 within 18 ns (gastack_shift.rst). Once NEG is at VSS in sleep, the holds
@@ -154,6 +160,16 @@ applied, and P2 saw 2.2 V (1.36 VDD). The delay settled once the
 shifter's write devices were made smaller, so that its bias node
 settles faster, and its OUTB was made the inverse of OUT, so that ND
 follows OUT, whose falling edge is the fast one.
+
+The was-on latch first had both load capacitors on VSS. It powered up
+set in a ramp of the driver alone, with nothing in the design choosing
+that state, and an operating point of the sleeping macro on Sparse put it at its metastable
+point, 0.83 V on both sides, where it draws 44 uA; Gear integration held
+it there for a whole sleep window (gastack.rst, notes 1.14 and 1.15). WQB's capacitor now goes to VDD. A 1 us ramp of
+the driver alone (schematic, outside CI), with ON and OFF low and NEG at
+VSS, left WQ within 15 uV of VSS at tt and 27 C and at ss and ff, -40 and
+85 C; with both loads on VSS it came up set at each. The drv bench at tt
+gave the same figures to four digits with either load.
 
 The trapezoidal rule rang on the logic nodes for a few steps after each
 edge and added about 3 % to dev_ratio at tt. The deck uses Gear

@@ -194,9 +194,9 @@ are going.
 | wake | 4 corners and 10 samples | 0.7 to 1.7 us | trtol 1, KLU, itl1 500 | Icarus | 1,311 |
 | system | 4 corners and tt at 1.98 V | 5.15 us | trtol 1, KLU, itl1 500 | Icarus | 1,857 |
 | spur | tt | 3.5 us | trtol 1, KLU, itl1 500 | Icarus | 242 |
-| current | tt | 3.7 us | trtol 1, chgtol 0.1 fC | kit cells | 2,059 |
-| ramp_high | ss_cold, ff_hot | 2.5 us | trtol 1 | kit cells | 189 |
-| ramp_low | ss_cold, ff_hot | 2.5 us | trtol 1 | kit cells | 1,266 |
+| current | tt | 3.7 us | trtol 1, chgtol 1 fC, KLU | kit cells | 723 |
+| ramp_high | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 104 |
+| ramp_low | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 1,022 |
 | osc | 4 corners | 3.8 us | | | 460 |
 | det | 4 corners and 30 samples | 25 us | | | 349 |
 | p1db | 4 corners | power steps | Gear, reltol 0.01 | | 297 |
@@ -225,7 +225,8 @@ and TX) and 1.9 (RX back to TX), on the current circuits.
   not built yet. The current and supply-ramp decks keep the controller as
   kit cells, because their figures rest on its current and its power-up
   states.
-- KLU, in the Icarus decks only.
+- KLU in every whole-macro deck, and a charge tolerance of 1 fC in the
+  decks that hold the controller as kit cells (design note 1.15).
 
 The comparison runs are given in the following table (`signoff sim
 signoff/gastack.toml system --corner tt --at vdd=1.98` on copies of the
@@ -237,13 +238,18 @@ project whose system deck differed only as stated).
 | Sparse | Icarus | Sparse, trtol 1 | 1.1546 dB | 0.9085 us | 0.8215 VDD | right | 653 |
 | Gear | Icarus | KLU, trtol 1, Gear | 1.1502 dB | 0.9104 us | 0.8232 VDD | right | 637 |
 | KLU on kit cells | kit cells | KLU, trtol 1 | 1.1537 dB | 1.5437 us | 0.8191 VDD | READY low after the return to TX | 1,202 |
+| KLU on kit cells, Gear | kit cells | KLU, trtol 1, Gear | 1.1483 dB | 1.1824 us | 0.8203 VDD | READY low after the return to TX | 1,272 |
+| KLU on kit cells, 1 fC | kit cells | KLU, trtol 1, chgtol 1 fC | 1.1393 dB | 0.9050 us | 0.8224 VDD | right | 1,431 |
+| KLU on kit cells, 0.1 fC | kit cells | KLU, trtol 1, chgtol 0.1 fC | 1.1066 dB | 0.9045 us | 0.8224 VDD | right | 2,055 |
 | reference | kit cells | Sparse, trtol 1, chgtol 0.1 fC, reltol 1e-4 | 1.0846 dB | 0.9043 us | 0.8224 VDD | right | 6,620 |
 
 KLU against Sparse with the same controller left the loss, the wake time
 and the sequence unchanged and moved the deepest NEG by 0.0006 VDD, as the
 bang-bang regulation is sensitive to the step sequence. KLU with the
-controller as kit cells misfired its flops (READY late and lost), so the
-decks that hold the kit cells stay on Sparse. Gear integration damped the
+controller as kit cells misfired its flops (READY late and lost) at the
+default charge tolerance, and so did Gear integration with KLU; at 1 fC
+it gave the reference run's wake time within 0.7 ns, its deepest NEG and
+its sequence, so the decks that hold the kit cells run at 1 fC with KLU. Gear integration damped the
 tone by 0.004 dB and was not adopted. These comparison runs went 9 or 10 at
 a time on 8 cores, so their seconds are about 1.2 times their processor
 time.
@@ -274,8 +280,14 @@ tolerance (1,911 s) both put READY back on its clock and read 32.65 and
 32.63 uA, but Gear integration holds a driver latch at the metastable
 point where the operating point leaves it (43.9 uA asleep), and the
 trapezoidal rule with trtol 1 alone flipped the flops again on the fixed
-order (READY five clocks late, caught by the sequence figure). The current
-deck therefore sets chgtol to 0.1 fC and is the longest run of the check.
+order (READY five clocks late, caught by the sequence figure). A charge
+tolerance of 1 fC with KLU, proven against the system deck's reference
+run above and against the current deck's own reference run (Sparse,
+0.1 fC, reltol 1e-4: READY at 1.2334 us and 32.685 uA against 1.2342 us
+and 32.708 uA, in 3,664 s), now runs the current deck and both
+supply-ramp decks (design note 1.15). The current deck holds the drivers'
+was-on latches cleared at its operating point, the state in which they
+now power up, since Sparse put one at its metastable point there.
 
 ## 5 Use
 
