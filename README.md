@@ -75,13 +75,13 @@ The locked rows are given in the following table.
 | wake_up_mismatch | the same, 10 samples | at most 5 us | 1.685 us (1.401 to 1.685) | ss_cold sample 10 | extracted core | met |
 | ready_loss | loss at the ready level against the settled rail | at most 0.1 dB | 0.0077 dB | ss_hot | extracted core | met |
 | ready_loss_mismatch | the same, 10 samples | at most 0.1 dB | 0.0055 dB | tt sample 10 | extracted core | met |
-| active_current | mean supply current over a regulation cycle | at most 200 uA | 32.6 uA | tt | extracted core | met |
-| sleep_current | mean supply current with PD high, from a transient | at most 1 uA | 0.037 uA | tt | extracted core | met |
+| active_current | mean supply current over a regulation cycle | at most 200 uA | 32.7 uA | tt | extracted core | met |
+| sleep_current | mean supply current with PD high, from a transient | at most 1 uA | 0.022 uA | tt | extracted core | met |
 | second_harmonic | H2 at ANT, +10 dBm into TX | at most -45 dBc | -51.5 dBc | tt | extracted core | met (stretch) |
 | third_harmonic | H3 at ANT, +10 dBm into TX | at most -45 dBc | -73.6 dBc | tt | extracted core | met (stretch) |
-| clock_spur | largest clock line at ANT during a regulation burst | at most -70 dBm | -87.0 dBm | tt | extracted core | met (stretch) |
+| clock_spur | largest clock line at ANT during a regulation burst | at most -70 dBm | -88.0 dBm | tt | extracted core | met (stretch) |
 | function_typical | whole macro: wake, TX tone, to RX, RX tone; worse loss | at most 1.6 dB | 1.190 dB | tt | extracted core | met |
-| function | the same at every corner | at most 1.6 dB | 1.494 dB | ss_hot | extracted core | met |
+| function | the same at every corner | at most 1.6 dB | 1.495 dB | ss_hot | extracted core | met |
 | model_agreement, float_fet_prediction, logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | | | not built yet |
 
 A run of the core bench at tt with the schematic core in the same wrapper
@@ -97,7 +97,12 @@ input_p1db is a lower bound: the p1db bench sweeps the available power up
 to +24 dBm and prints that level, with p1db_above_dbm = 1, where the gain
 has not fallen by 1 dB; above about +26 dBm ngspice stalls where a well
 junction turns on. clock_spur is taken with an ideal supply and ground, so
-it holds no coupling through supply or substrate impedance.
+it holds no coupling through supply or substrate impedance. The spur deck
+runs from READY through one whole regulation burst to the start of the
+next, and its largest line at ANT in that burst is -88.0 dBm at 42.7 MHz,
+twice the 21.4 MHz clock, from a burst of 3 clocks every 1.263 us at tt.
+The first cut's -130.8 dBm was read in a window that held no burst, and
+was the simulator's floor.
 
 ### 2.2 Block targets
 
@@ -128,8 +133,8 @@ the block benches (schematic) and the whole-macro decks (extracted core).
 | sleep_lines | largest gate or body line excursion asleep | at most 0.1 V | 0.11 mV | ss_hot | met |
 | wake_sequence, system_sequence, current_sequence | READY and the arm lines at the expected times | 0 | 0 | every run | met |
 | ramp_pd_high, ramp_pd_low | supply ramp with PD high and with PD low | 0 | 0 | ss_cold, ff_hot | met |
-| device_voltage | largest device pair over VDD, bias blocks, whole macro, 1.98 V | at most 1 | 1.0363 | ff_hot | out of reach |
-| device_voltage_typical | the same at tt, 1.98 V | at most 1 | 1.0381 | tt | out of reach |
+| device_voltage | largest device pair over VDD, bias blocks, whole macro, 1.98 V | at most 1 | 1.0357 | ff_hot | out of reach |
+| device_voltage_typical | the same at tt, 1.98 V | at most 1 | 1.0441 | tt | out of reach |
 | driver_device_voltage | the same over the drv bench | at most 1 | 1.0729 | ss_cold | out of reach |
 | pump_device_voltage | the same over the pump bench | at most 1 | 1.0272 | ss_cold | out of reach |
 | well_junctions (core) | wrapped drawn wells against the kit diode | at most 5 % | 3.49 % | ss_hot | met |
@@ -148,7 +153,7 @@ to 1.010 in the pump bench and 0.66 to 0.77 in the level shifter bench,
 against 1.375 in the first cut.
 
 Further figures of the same run: the current deck's regulation cycle at tt
-is 1.152 us. At ff_hot and 1.98 V the oscillator draws 5.4 uA asleep (2.6
+is 1.153 us. At ff_hot and 1.98 V the oscillator draws 5.4 uA asleep (2.6
 uA at ff, 1.62 V, 85 C), the leakage of its 40 um phase-driver nfets; the
 specification gives the power-down current at typical only.
 
@@ -180,36 +185,37 @@ sleep current at the hot crossing is the leakage noted in section 2.
 
 ## 4 Simulation cost
 
-`.ci/run` of a clean clone (`make check`) on this machine took 40.0
-minutes of wall time on 8 cores and 145 minutes of processor time, against
-an aim of 3.5 hours so that CI ends within 120 minutes on 2 cores. The wall
-time misses the aim of 30 minutes on 8 cores: the current deck, with its
-0.1 fC charge tolerance, runs alone for its last 15 minutes. The recorded runs of that check are given in
+`.ci/run` of a clean clone (`make check`) on this machine took 21.1
+minutes of wall time on 8 cores and 104 minutes of processor time, against
+aims of 30 minutes on 8 cores and of 3.5 hours of processor time, so that
+CI ends within 120 minutes on 2 cores. The last run to end is ramp_low at
+ff_hot, which is among the last to start. The recorded runs of that check
+are given in
 the following table, with each run's time from its deck's creation to its
 last log, which equals its processor time while no more runs than cores
 are going.
 
 | Bench | Runs | Simulated | Options | Controller | Seconds |
 |---|---|---|---|---|---|
-| wake | 4 corners and 10 samples | 0.7 to 1.7 us | trtol 1, KLU, itl1 500 | Icarus | 1,311 |
-| system | 4 corners and tt at 1.98 V | 5.15 us | trtol 1, KLU, itl1 500 | Icarus | 1,857 |
-| spur | tt | 3.5 us | trtol 1, KLU, itl1 500 | Icarus | 242 |
-| current | tt | 3.7 us | trtol 1, chgtol 1 fC, KLU | kit cells | 723 |
-| ramp_high | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 104 |
-| ramp_low | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 1,022 |
-| osc | 4 corners | 3.8 us | | | 460 |
-| det | 4 corners and 30 samples | 25 us | | | 349 |
-| p1db | 4 corners | power steps | Gear, reltol 0.01 | | 297 |
-| ready | 4 corners and 10 samples | 18 us and AC | | | 165 |
-| shift, drv, pump | 4 corners each | 2.2 to 6.5 us | Gear | | 168 |
-| harmonics, stress, rf | tt, 4 corners, 4 corners | ns and AC | | | 121 |
+| wake | 4 corners and 10 samples | 0.7 to 1.7 us | trtol 1, KLU, itl1 500 | Icarus | 1,279 |
+| system | 4 corners and tt at 1.98 V | 5.15 us | trtol 1, KLU, itl1 500 | Icarus | 1,382 |
+| spur | tt | 3.5 us | trtol 1, KLU, itl1 500 | Icarus | 162 |
+| current | tt | 3.7 us | trtol 1, chgtol 1 fC, KLU | kit cells | 703 |
+| ramp_high | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 107 |
+| ramp_low | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 971 |
+| osc | 4 corners | 3.8 us | | | 363 |
+| det | 4 corners and 30 samples | 25 us | | | 290 |
+| p1db | 4 corners | power steps | Gear, reltol 0.01 | | 322 |
+| ready | 4 corners and 10 samples | 18 us and AC | | | 152 |
+| shift, drv, pump | 4 corners each | 2.2 to 6.5 us | Gear | | 154 |
+| harmonics, stress, rf | tt, 4 corners, 4 corners | ns and AC | | | 96 |
 | signoff/core.toml | DRC, LVS, extraction, 2 benches at 4 corners, 1 fault | | | | about 110 |
-| Total | | | | | 8,590 (2.4 hours) |
+| Total | | | | | 6,091 (1.7 hours) |
 
 The first cut's sign-off summed to about 9.5 hours of runs on a loaded
 machine. The changes that
 brought it down, and the runs that compare each one with a tighter run of the
-same sequence, are listed below. All the comparison runs are of the system
+same sequence, are listed below. The comparison runs in the table below are of the system
 deck at tt and 1.98 V, which holds the sequences of design notes 1.2 (wake
 and TX) and 1.9 (RX back to TX), on the current circuits.
 
