@@ -269,15 +269,12 @@ there for the whole sleep window. The chgtol run also left it.
 
 The trapezoidal rule with trtol 1 alone, on the extraction in its fixed
 order, flipped the count flops again: READY rose at 1.470 us, five clocks
-late, and the new sequence figure read 1. The current deck now sets
-chgtol to 0.1 fC, the cure of note 1.9, and is the longest run of the
-check. The supply-ramp decks stay on the trapezoidal rule with trtol 1,
-as ramp_low is already the second longest run; a flip there that turns
-both arms on or raises READY early fails their figures, and a flip that
-does neither is not caught.
-
-The was-on latch keeps its state in sleep by design, and it now powers up
-cleared; note 1.15 gives the runs.
+late, and the new sequence figure read 1. The current deck was then set
+to chgtol 0.1 fC, the cure of note 1.9, and became the longest run of the
+check, while the supply-ramp decks stayed at the default chgtol. Note 1.15
+replaces both settings with 1 fC and KLU. It also shows that the was-on
+latch keeps its state in sleep by design, and gives it a defined power-up
+state.
 
 1.15 The kit-cell decks at 1 fC with KLU, and the was-on latch
 ---------------------------------------------------------------
