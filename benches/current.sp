@@ -32,9 +32,9 @@ vtxen txen_s 0 {vdd}
 * time, the active current and the sequence of reference runs at 0.1 fC
 * and a ten times tighter reltol (design note 1.15). The sequence figure
 * below fails a flip.
-* The drivers' was-on latches start cleared, the state they power up in,
-* held there for the operating point, at which Sparse finds driver B's at
-* its metastable point.
+* The drivers' was-on latches start cleared, the state they power up in.
+* At an operating point their state depends on the solver (Sparse finds
+* driver B's at its metastable point, KLU both set), so it is held there.
 .ic v(xdut.xdrva.wq)=0 v(xdut.xdrvb.wq)=0
 .option trtol=1 chgtol=1e-15 klu
 .tran 1n 12u

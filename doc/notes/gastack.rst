@@ -305,17 +305,9 @@ Gear with KLU was the cheapest, but the system deck at tt and 1.98 V with
 the controller as kit cells on Gear and KLU raised READY at 1.19 us
 instead of 0.90 us and ended the return from RX to TX with READY low, as
 Gear did on the devices deck of note 1.9. The same deck, trapezoidal
-with trtol 1 and KLU, gave the following, against the reference run of
-README section 4 (Sparse, chgtol 0.1 fC, reltol 1e-4).
-
-====================== ========= ========= =========== ======== =======
-Run                    Loss      Wake      Deepest NEG Sequence Seconds
-====================== ========= ========= =========== ======== =======
-KLU, chgtol 1 fC       1.1393 dB 0.9050 us 0.8224 VDD  right    1,431
-KLU, chgtol 0.1 fC     1.1066 dB 0.9045 us 0.8224 VDD  right    2,055
-reference              1.0846 dB 0.9043 us 0.8224 VDD  right    6,620
-KLU, Gear              1.1483 dB 1.1824 us 0.8203 VDD  wrong    1,272
-====================== ========= ========= =========== ======== =======
+with trtol 1 and KLU at 1 fC, gave the reference run's wake time within
+0.7 ns, its deepest NEG and its sequence; the runs are in the comparison
+table of README section 4.
 
 The current deck's own reference, on the present driver (below), at
 0.1 fC and reltol 1e-4 on Sparse, raised READY at 1.2334 us and read

@@ -163,13 +163,14 @@ follows OUT, whose falling edge is the fast one.
 
 The was-on latch first had both load capacitors on VSS. It powered up
 set in a ramp of the driver alone, with nothing in the design choosing
-that state, and an operating point of the sleeping macro on Sparse put it at its metastable
-point, 0.83 V on both sides, where it draws 44 uA; Gear integration held
-it there for a whole sleep window (gastack.rst, notes 1.14 and 1.15). WQB's capacitor now goes to VDD. A 1 us ramp of
+that state, and an operating point of the sleeping macro on Sparse put
+it at its metastable point, 0.83 V on both sides, where it draws 44 uA;
+Gear integration held it there for a whole sleep window (gastack.rst,
+notes 1.14 and 1.15). WQB's capacitor now goes to VDD. A 1 us ramp of
 the driver alone (schematic, outside CI), with ON and OFF low and NEG at
-VSS, left WQ within 15 uV of VSS at tt and 27 C and at ss and ff, -40 and
-85 C; with both loads on VSS it came up set at each. The drv bench at tt
-gave the same figures to four digits with either load.
+VSS, left WQ within 15 uV of VSS at tt and 27 C and at ss and ff, -40
+and 85 C; with both loads on VSS it came up set at each. The drv bench
+at tt gave the same figures to four digits with either load.
 
 The trapezoidal rule rang on the logic nodes for a few steps after each
 edge and added about 3 % to dev_ratio at tt. The deck uses Gear

@@ -49,7 +49,9 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The figures below come from one `make check` on 2026-12-21, run by `.ci/run` on a clean clone, on the circuits of the commit that adds this table,
+The figures below come from one `make check` on 2026-12-21, run by
+`.ci/run` on a clean clone, on the circuits of the commit that adds this
+table,
 which ran `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run
 signoff/gastack.toml` (SIGNOFF OPEN, with only the items of
 `signoff/pending` failing).
@@ -215,8 +217,8 @@ are going.
 The first cut's sign-off summed to about 9.5 hours of runs on a loaded
 machine. The changes that
 brought it down, and the runs that compare each one with a tighter run of the
-same sequence, are listed below. The comparison runs in the table below are of the system
-deck at tt and 1.98 V, which holds the sequences of design notes 1.2 (wake
+same sequence, are listed below. The comparison runs in the table below
+are of the system deck at tt and 1.98 V, which holds the sequences of design notes 1.2 (wake
 and TX) and 1.9 (RX back to TX), on the current circuits.
 
 - One deck (system) gives the loss, droop, regulation depth, sequence,
@@ -255,7 +257,8 @@ bang-bang regulation is sensitive to the step sequence. KLU with the
 controller as kit cells misfired its flops (READY late and lost) at the
 default charge tolerance, and so did Gear integration with KLU; at 1 fC
 it gave the reference run's wake time within 0.7 ns, its deepest NEG and
-its sequence, so the decks that hold the kit cells run at 1 fC with KLU. Gear integration damped the
+its sequence, so the decks that hold the kit cells run at 1 fC with KLU.
+Gear integration damped the
 tone by 0.004 dB and was not adopted. These comparison runs went 9 or 10 at
 a time on 8 cores, so their seconds are about 1.2 times their processor
 time.
@@ -275,25 +278,15 @@ judged on the pessimistic side; insertion_loss and isolation come from AC
 benches and are not affected.
 
 Two `make check` runs of one commit once read active_current 33.9 and
-37.2 uA, because Magic wrote the extracted core's capacitors in a
-different order each time and, in one of the two orders, two of the
-controller's flops flipped between clocks in the current deck, which holds
-the controller as kit cells (design note 1.14). The extraction is now
-written in a fixed order, and the current deck's sequence figure fails
-when READY does not rise at the ninth or tenth clock after RDY. On the
-failing run folder Gear integration (1,262 s) and a 0.1 fC charge
-tolerance (1,911 s) both put READY back on its clock and read 32.65 and
-32.63 uA, but Gear integration holds a driver latch at the metastable
-point where the operating point leaves it (43.9 uA asleep), and the
-trapezoidal rule with trtol 1 alone flipped the flops again on the fixed
-order (READY five clocks late, caught by the sequence figure). A charge
-tolerance of 1 fC with KLU, proven against the system deck's reference
-run above and against the current deck's own reference run (Sparse,
-0.1 fC, reltol 1e-4: READY at 1.2334 us and 32.685 uA against 1.2342 us
-and 32.708 uA, in 3,664 s), now runs the current deck and both
-supply-ramp decks (design note 1.15). The current deck holds the drivers'
-was-on latches cleared at its operating point, the state in which they
-now power up, since Sparse put one at its metastable point there.
+37.2 uA: Magic wrote the extracted core's capacitors in a different order
+each time, and in one order two of the controller's flops flipped between
+clocks in the current deck (design note 1.14). The extraction is now
+written in a fixed order, and the current deck's sequence figure fails when
+READY does not rise at the ninth or tenth clock after RDY. The current deck
+and both supply-ramp decks now run at a 1 fC charge tolerance with KLU,
+proven against the system deck's reference run above and against the
+current deck's own (Sparse, 0.1 fC, reltol 1e-4: READY at 1.2334 us and
+32.685 uA, against 1.2342 us and 32.708 uA), as design note 1.15 gives.
 
 ## 5 Use
 
