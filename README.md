@@ -191,7 +191,11 @@ sleep current at the hot crossing is the leakage noted in section 2.
 minutes of wall time on 8 cores and 104 minutes of processor time, against
 aims of 30 minutes on 8 cores and of 3.5 hours of processor time, so that
 CI ends within 120 minutes on 2 cores. The last run to end is ramp_low at
-ff_hot, which is among the last to start. The recorded runs of that check
+ff_hot, which is among the last to start. A second clean-clone check of
+the same circuits took 24.5 minutes of wall time and 132 minutes of
+processor time, and its runs summed to 7,834 s (2.2 hours) with the same
+figures: every bench ran 25 to 45 % slower, so the machine's speed varies
+by that much from one check to the next. The recorded runs of that check
 are given in
 the following table, with each run's time from its deck's creation to its
 last log, which equals its processor time while no more runs than cores
