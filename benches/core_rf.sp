@@ -43,24 +43,33 @@ Xdut  tx rx ant ga ba gb bb vdd 0 gastack_switch
 * ==================================================================
 * Wiring estimate alone
 * ==================================================================
-Vwtx  wtx  0 dc 0 ac 1
-Vwrx  wrx  0 dc 0 ac 1
-Vwant want 0 dc 0 ac 1
-Xwtx  wtx  0 gastack_core_wire_tx
-Xwrx  wrx  0 gastack_core_wire_rx
-Xwant want 0 gastack_core_wire_ant
+Vwtx   wtx   0 dc 0 ac 1
+Vwrx   wrx   0 dc 0 ac 1
+Vwant  want  0 dc 0 ac 1
+Vwtxsh wtxsh 0 dc 0 ac 1
+Vwrxsh wrxsh 0 dc 0 ac 1
+Vwgnd  wgnd  0 dc 0 ac 1
+Xwtx   wtx   0 gastack_core_wire_tx
+Xwrx   wrx   0 gastack_core_wire_rx
+Xwant  want  0 gastack_core_wire_ant
+Xwtxsh wtxsh 0 gastack_core_wire_txsh
+Xwrxsh wrxsh 0 gastack_core_wire_rxsh
+Xwgnd  wgnd  0 gastack_core_wire_ground
 
 .control
 option num_threads=1
-save v(tx) v(rx) v(ant) i(vwtx) i(vwrx) i(vwant)
+save v(tx) v(rx) v(ant) i(vwtx) i(vwrx) i(vwant) i(vwtxsh) i(vwrxsh) i(vwgnd)
 
 * TX mode, TX driven
 ac lin 1 2.45e9 2.45e9
 let il_tx_db = -db(2*v(ant))
 let iso_db   = -db(2*v(rx))
-let wire_tx_ohm  = 1/abs(i(vwtx))
-let wire_rx_ohm  = 1/abs(i(vwrx))
-let wire_ant_ohm = 1/abs(i(vwant))
+let wire_tx_ohm   = 1/abs(i(vwtx))
+let wire_rx_ohm   = 1/abs(i(vwrx))
+let wire_ant_ohm  = 1/abs(i(vwant))
+let wire_txsh_ohm = 1/abs(i(vwtxsh))
+let wire_rxsh_ohm = 1/abs(i(vwrxsh))
+let wire_gnd_ohm  = 1/abs(i(vwgnd))
 
 * RX mode, ANT driven
 alterparam txmode = 0
@@ -71,11 +80,15 @@ let il_rx_db = -db(2*v(rx))
 let il_tx_db = ac1.il_tx_db
 let iso_db   = ac1.iso_db
 let il_db    = (il_tx_db + il_rx_db + abs(il_tx_db - il_rx_db))/2
-let wire_tx_path_ohm = ac1.wire_tx_ohm + ac1.wire_ant_ohm
-let wire_rx_path_ohm = ac1.wire_rx_ohm + ac1.wire_ant_ohm
+let wire_tx_path_ohm   = ac1.wire_tx_ohm + ac1.wire_ant_ohm
+let wire_rx_path_ohm   = ac1.wire_rx_ohm + ac1.wire_ant_ohm
+let wire_txsh_path_ohm = ac1.wire_txsh_ohm
+let wire_rxsh_path_ohm = ac1.wire_rxsh_ohm
+let wire_sh_ground_ohm = ac1.wire_gnd_ohm
 print il_tx_db il_rx_db
 print il_db iso_db
 print wire_tx_path_ohm wire_rx_path_ohm
+print wire_txsh_path_ohm wire_rxsh_path_ohm wire_sh_ground_ohm
 .endc
 
 .end

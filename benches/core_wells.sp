@@ -18,7 +18,7 @@ gastack core well junctions against the kit's diodes
 * ==================================================================
 * Core, its junctions and the kit's diodes for the drawn wells
 * ==================================================================
-Xcore tx rx ant ga ba gb bb vdd vss
+Xcore tx rx ant ga ba gb bb vdd vss txsh_vss rxsh_vss
 + txser_b1 txser_b2 txser_b3 txser_b4 txser_b5 txser_dnw
 + rxsh_b1 rxsh_b2 rxsh_b3 rxsh_b4 rxsh_b5 rxsh_dnw
 + rxser_b1 rxser_b2 rxser_b3 rxser_b4 rxser_b5 rxser_dnw
@@ -54,6 +54,8 @@ Vgb   gb   0 0
 Vbb   bb   0 0
 Vvdd  vdd  0 {vdd}
 Vvss  vss  0 0
+Vtxsh_vss txsh_vss 0 0
+Vrxsh_vss rxsh_vss 0 0
 Vtxser_b1  txser_b1  0 dc {body}
 Vtxser_b2  txser_b2  0 dc {body}
 Vtxser_b3  txser_b3  0 dc {body} ac {drive_well}
@@ -108,19 +110,19 @@ let off_ser_k = farads*abs(imag(i(vref_ser_n)))
 let off_sh    = farads*abs(imag(i(vtxsh_dnw)))
 let off_sh_k  = farads*abs(imag(i(vref_sh_n)))
 
-* Deep n-wells, one at a time, into VSS
+* Deep n-wells, one at a time, into VSS and the shunt straps' pins
 alterparam deep = 0
 alterparam drive_well = 0
 alterparam drive_series_dnw = 1
 reset
 ac lin 1 1e5 1e5
-let dnw_ser   = farads*abs(imag(i(vvss)))
+let dnw_ser   = farads*abs(imag(i(vvss) + i(vtxsh_vss) + i(vrxsh_vss)))
 let dnw_ser_k = farads*abs(imag(i(vref_sdnw)))
 alterparam drive_series_dnw = 0
 alterparam drive_shunt_dnw = 1
 reset
 ac lin 1 1e5 1e5
-let dnw_sh    = farads*abs(imag(i(vvss)))
+let dnw_sh    = farads*abs(imag(i(vvss) + i(vtxsh_vss) + i(vrxsh_vss)))
 let dnw_sh_k  = farads*abs(imag(i(vref_hdnw)))
 
 * Worst error in percent

@@ -25,8 +25,11 @@ XR4 m3 B  SUB sky130_fd_pr__res_high_po_0p35 l=24.16
 * ==================================================================
 * The p-well and deep n-well nodes are ports, because their junctions
 * to each other and to the substrate are added one level up
-* (gastack_switch), where the kit's diodes model them with bias.
-.subckt gastack_core TX RX ANT GA BA GB BB VDD VSS
+* (gastack_switch), where the kit's diodes model them with bias. Each
+* shunt stack's cold end is the pin of its own VSS strap (TXSH_VSS,
+* RXSH_VSS), and gastack_switch joins it to VSS through the wiring
+* estimate of its path.
+.subckt gastack_core TX RX ANT GA BA GB BB VDD VSS TXSH_VSS RXSH_VSS
 + TXSER_B1 TXSER_B2 TXSER_B3 TXSER_B4 TXSER_B5 TXSER_DNW
 + RXSH_B1 RXSH_B2 RXSH_B3 RXSH_B4 RXSH_B5 RXSH_DNW
 + RXSER_B1 RXSER_B2 RXSER_B3 RXSER_B4 RXSER_B5 RXSER_DNW
@@ -78,7 +81,7 @@ XM6   RX        rxsh_g1   rxsh_n1   rxsh_b1   sky130_fd_pr__nfet_01v8 w=200 l=0.
 XM7   rxsh_n1   rxsh_g2   rxsh_n2   rxsh_b2   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
 XM8   rxsh_n2   rxsh_g3   rxsh_n3   rxsh_b3   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
 XM9   rxsh_n3   rxsh_g4   rxsh_n4   rxsh_b4   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
-XM10  rxsh_n4   rxsh_g5   VSS       rxsh_b5   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
+XM10  rxsh_n4   rxsh_g5   RXSH_VSS  rxsh_b5   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
 
 * gate and body resistors
 XR17  rxsh_g1   GA        VSS gastack_core_r100k $ 100 kohm, lets the off gate follow the port swing
@@ -97,7 +100,7 @@ XR27  RX        rxsh_n1   VSS gastack_core_r100k $ 100 kohm, holds the inner nod
 XR28  rxsh_n1   rxsh_n2   VSS gastack_core_r100k
 XR29  rxsh_n2   rxsh_n3   VSS gastack_core_r100k
 XR30  rxsh_n3   rxsh_n4   VSS gastack_core_r100k
-XR31  rxsh_n4   VSS       VSS gastack_core_r100k
+XR31  rxsh_n4   RXSH_VSS  VSS gastack_core_r100k
 
 * deep n-well
 XR32  rxsh_dnw  VDD       VSS gastack_core_r100k $ 100 kohm, the well floats at RF
@@ -152,7 +155,7 @@ XM16  TX        txsh_g1   txsh_n1   txsh_b1   sky130_fd_pr__nfet_01v8 w=200 l=0.
 XM17  txsh_n1   txsh_g2   txsh_n2   txsh_b2   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
 XM18  txsh_n2   txsh_g3   txsh_n3   txsh_b3   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
 XM19  txsh_n3   txsh_g4   txsh_n4   txsh_b4   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
-XM20  txsh_n4   txsh_g5   VSS       txsh_b5   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
+XM20  txsh_n4   txsh_g5   TXSH_VSS  txsh_b5   sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=34 ad=29 as=30.71 pd=209.86 ps=222.2
 
 * gate and body resistors
 XR49  txsh_g1   GB        VSS gastack_core_r100k $ 100 kohm, lets the off gate follow the port swing
@@ -171,7 +174,7 @@ XR59  TX        txsh_n1   VSS gastack_core_r100k $ 100 kohm, holds the inner nod
 XR60  txsh_n1   txsh_n2   VSS gastack_core_r100k
 XR61  txsh_n2   txsh_n3   VSS gastack_core_r100k
 XR62  txsh_n3   txsh_n4   VSS gastack_core_r100k
-XR63  txsh_n4   VSS       VSS gastack_core_r100k
+XR63  txsh_n4   TXSH_VSS  VSS gastack_core_r100k
 
 * deep n-well
 XR64  txsh_dnw  VDD       VSS gastack_core_r100k $ 100 kohm, the well floats at RF

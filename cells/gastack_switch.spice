@@ -61,8 +61,12 @@ xtx    TX  tx_core  gastack_core_wire_tx
 xrx    RX  rx_core  gastack_core_wire_rx
 xant   ANT ant_core gastack_core_wire_ant
 
+* Shunt paths, lumped between each cold end's strap pin and VSS
+xtxsh  VSS txsh_vss gastack_core_wire_txsh
+xrxsh  VSS rxsh_vss gastack_core_wire_rxsh
+
 * Drawn core and its junctions
-xcore  tx_core rx_core ant_core GA BA GB BB VDD VSS
+xcore  tx_core rx_core ant_core GA BA GB BB VDD VSS txsh_vss rxsh_vss
 +      txser_b1 txser_b2 txser_b3 txser_b4 txser_b5 txser_dnw
 +      rxsh_b1 rxsh_b2 rxsh_b3 rxsh_b4 rxsh_b5 rxsh_dnw
 +      rxser_b1 rxser_b2 rxser_b3 rxser_b4 rxser_b5 rxser_dnw

@@ -450,10 +450,20 @@ proc throw {name} {
     set port_y [expr {($port_low + $port_high) / 2.0}]
     lappend port_at [list [string toupper $name] m5 [expr {$edge + 1.0}] $port_y]
 
-    # Shunt cold end down to the VSS line
+    # VSS strap from the shunt cold end down to its pin at the bottom edge.
+    # The strap stays off the channel's VSS line, which holds the substrate
+    # taps, so the shunt current returns through its own pin.
     set vss [dict get $channel VSS]
-    rect m2 0.35 [expr {$vss - 0.4}] [expr {$wgs - 0.35}] [expr {$ym5s - 0.25}]
-    rect via2 0.45 [expr {$vss - 0.3}] [expr {$wgs - 0.45}] [expr {$vss + 0.3}]
+    set cold_low  [expr {$shunt_top - 5*$pitch - 0.6}]
+    set cold_high [expr {$ym5s - 0.25}]
+    set strap_low [expr {$vss - 0.4}]
+    rect m3 0.35 $cold_low  [expr {$wgs - 0.35}] $cold_high
+    rect m4 0.35 $strap_low [expr {$wgs - 0.35}] $cold_high
+    rect m5 0.35 $strap_low [expr {$wgs - 0.35}] $cold_high
+    foreach layer {via2 via3 via4} {
+        rect $layer 0.45 [expr {$cold_low + 0.1}] [expr {$wgs - 0.45}] [expr {$ym5s - 0.35}]
+    }
+    lappend port_at [list [string toupper ${name}sh_vss] m5 [expr {$wgs / 2.0}] [expr {$strap_low + 0.5}]]
 
     # Collectors down to their channel lines
     set lines [dict create ser_g G$arm(ser,$name) ser_b B$arm(ser,$name) \
@@ -555,38 +565,71 @@ close $file
 # Finger metal counts the stripes (a third of their length) and the
 # via1 up to the sheets; licon and mcon are part of the FET model.
 set side 1
-set wg $fet(ser,wg)
-set nf $fet(ser,nf)
-set w  $fet(ser,w)
-set spread [expr {($wg - 0.9) / 3.0}]
-set ym1   [expr {-$pitch + ($pitch - $fet(ser,hg)) / 2.0 + 0.785 + $w/2.0}]
-set ym5   [expr {$ym1 - 4*$pitch}]
-set sb5   [expr {$ym5 - $w/2.0}]
-set ym1s  [expr {$shunt_top - $pitch + ($pitch - $fet(sh,hg)) / 2.0 + 0.785 + $fet(sh,w)/2.0}]
 
-set low  [expr {$ym1s + 0.25}]
-set high [expr {$ym5 - 0.25}]
-wire port sky130_fd_pr__res_generic_m5 [expr {$high - $low}] [expr {0.45 - $edge + $spread}]
-set height [expr {($ym5 - 0.35) - ($sb5 + 0.1)}]
-foreach {layer model} {via4 mrcvia4 via3 mrcvia3 via2 mrcvia2} {
-    vias port $model [cuts $layer [expr {$wg - 0.9}] $height]
-}
-for {set k 1} {$k <= 4} {incr k} {
-    wire port sky130_fd_pr__res_generic_m2 [expr {$wg - 0.7}] $pitch
-}
-set half [expr {$w/2.0 - 0.45}]
-for {set k 1} {$k <= 5} {incr k} {
-    foreach stripes [list [expr {$nf/2 + 1}] [expr {$nf/2}]] {
-        vias port mrcvia [expr {$stripes * [cuts via1 0.26 $half]}]
-        wire port sky130_fd_pr__res_generic_m1 0.29 [expr {$w / 3.0}] $stripes
+# Via2 to via4 under a plate
+proc via_stack {path width height} {
+    foreach {layer model} {via4 mrcvia4 via3 mrcvia3 via2 mrcvia2} {
+        vias $path $model [cuts $layer $width $height]
     }
 }
 
-set height [expr {($ym1 + $w/2.0 - 0.1) - ($ym1 + 0.35)}]
-wire ant sky130_fd_pr__res_generic_m5 [expr {$ant_top - $ym1 - 0.25}] [expr {$center - $wg + 0.45 + $spread}]
-foreach {layer model} {via4 mrcvia4 via3 mrcvia3 via2 mrcvia2} {
-    vias ant $model [cuts $layer [expr {$wg - 0.9}] $height]
+# Sheets between the FETs of a stack, and each FET's stripes and via1
+proc stack_metal {path kind} {
+    global fet pitch
+    set nf $fet($kind,nf)
+    set w  $fet($kind,w)
+    for {set k 1} {$k <= 4} {incr k} {
+        wire $path sky130_fd_pr__res_generic_m2 [expr {$fet($kind,wg) - 0.7}] $pitch
+    }
+    set half [expr {$w/2.0 - 0.45}]
+    for {set k 1} {$k <= 5} {incr k} {
+        foreach stripes [list [expr {$nf/2 + 1}] [expr {$nf/2}]] {
+            vias $path mrcvia [expr {$stripes * [cuts via1 0.26 $half]}]
+            wire $path sky130_fd_pr__res_generic_m1 0.29 [expr {$w / 3.0}] $stripes
+        }
+    }
 }
+
+# Middle of FET 1 of a stack whose top is at the given y
+proc middle {kind top} {
+    global fet pitch
+    return [expr {$top - $pitch + ($pitch - $fet($kind,hg)) / 2.0 + 0.785 + $fet($kind,w)/2.0}]
+}
+
+# Series path: port feed, via stack, stack
+set wg  $fet(ser,wg)
+set w   $fet(ser,w)
+set ym1  [middle ser 0.0]
+set ym5  [expr {$ym1 - 4*$pitch}]
+set sb5  [expr {$ym5 - $w/2.0}]
+set ym1s [middle sh $shunt_top]
+set low  [expr {$ym1s + 0.25}]
+set high [expr {$ym5 - 0.25}]
+set spread [expr {($wg - 0.9) / 3.0}]
+wire port sky130_fd_pr__res_generic_m5 [expr {$high - $low}] [expr {0.45 - $edge + $spread}]
+via_stack port [expr {$wg - 0.9}] [expr {($ym5 - 0.35) - ($sb5 + 0.1)}]
+stack_metal port ser
+
+# ANT plate and its via stack
+wire ant sky130_fd_pr__res_generic_m5 [expr {$ant_top - $ym1 - 0.25}] [expr {$center - $wg + 0.45 + $spread}]
+via_stack ant [expr {$wg - 0.9}] [expr {($ym1 + $w/2.0 - 0.1) - ($ym1 + 0.35)}]
+
+# Shunt stack: hot-end via stack and the stack's own metal. The
+# extraction holds each sheet as one node, so this is added at the cold
+# end, in series with the ground return, as the series stack's own metal
+# is added at its port.
+set wgs $fet(sh,wg)
+set ws  $fet(sh,w)
+set ym5s [expr {$ym1s - 4*$pitch}]
+via_stack shunt [expr {$wgs - 0.9}] [expr {($ym1s + $ws/2.0 - 0.1) - ($ym1s + 0.35)}]
+stack_metal shunt sh
+
+# Ground return: cold-end via stack and the strap down to its pin
+set cold_low  [expr {$shunt_top - 5*$pitch - 0.6}]
+set strap_low [expr {[dict get $channel VSS] - 0.4}]
+set height [expr {($ym5s - 0.35) - ($cold_low + 0.1)}]
+wire ground sky130_fd_pr__res_generic_m5 [expr {$wgs - 0.7}] [expr {$cold_low + 0.1 - $strap_low + $height/3.0}]
+via_stack ground [expr {$wgs - 0.9}] $height
 
 # Sheet resistance (ohm/sq) and via resistance (ohm) at tt, for the log
 array set typical {
@@ -594,12 +637,23 @@ array set typical {
     sky130_fd_pr__res_generic_m5 0.0275 mrcvia 4.5  mrcvia2 3.41
     mrcvia3 3.41  mrcvia4 0.38
 }
+proc typical {element} {
+    lassign $element model wide long count
+    if {$wide > 0} {
+        return [expr {$::typical($model) * $long / $wide / $count}]
+    }
+    return [expr {$::typical($model) / $count}]
+}
+
+# Each subcircuit runs from its outer node (port or VSS pin) inward. A
+# shunt path is the ground return and the stack in series, each its own
+# subcircuit, so that the rf bench can print the return alone.
 set file [open $out/gastack_core_wiring.spice w]
 puts $file "* gastack_core_wiring.spice   RF wiring estimate of the drawn core"
 puts $file "* Written by layout/gastack_core.tcl from the drawn widths, lengths and"
 puts $file "* via counts: metal as the kit's res_generic_m* (w and l in um, as in the"
 puts $file "* kit's netlists), vias as its mrcvia*."
-foreach {path part} {tx port  rx port  ant ant} {
+foreach {path part} {tx port  rx port  ant ant  ground ground  shunt shunt} {
     puts $file "\n.subckt gastack_core_wire_$path outer inner"
     set node outer
     set n 0
@@ -610,15 +664,22 @@ foreach {path part} {tx port  rx port  ant ant} {
         set next [expr {$n == [llength $wires($part)] ? "inner" : "w$n"}]
         if {$wide > 0} {
             puts $file [format "R%d %s %s %s w=%.3f l=%.3f m=%d" $n $node $next $model $wide $long $count]
-            set total [expr {$total + $typical($model) * $long / $wide / $count}]
         } else {
             puts $file [format "R%d %s %s %s m=%d" $n $node $next $model $count]
-            set total [expr {$total + $typical($model) / $count}]
         }
+        set total [expr {$total + [typical $element]}]
         set node $next
     }
     puts $file ".ends gastack_core_wire_$path"
+    set ohms($path) $total
     puts [format "WIRING %s %.3f ohm at tt" $path $total]
+}
+foreach path {txsh rxsh} {
+    puts $file "\n.subckt gastack_core_wire_$path outer inner"
+    puts $file "X1 outer middle gastack_core_wire_ground"
+    puts $file "X2 middle inner gastack_core_wire_shunt"
+    puts $file ".ends gastack_core_wire_$path"
+    puts [format "WIRING %s %.3f ohm at tt" $path [expr {$ohms(ground) + $ohms(shunt)}]]
 }
 close $file
 

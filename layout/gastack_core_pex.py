@@ -59,27 +59,32 @@ def main(magic, junctions, schematic, out):
     # source and drain nets.
     fets = defaultdict(lambda: defaultdict(float))
     order, others, capacitors = [], [], []
+    nets = set()
     for line in lines_of(magic):
         words = line.split()
         name = words[0]
         if name[0] in "Xx" and words[-1].startswith("l=") and "nfet" in line:
-            nets = [node(word) for word in words[1:5]]
+            pins = [node(word) for word in words[1:5]]
+            nets.update(pins)
             values = dict(word.split("=") for word in words[6:])
-            key = (words[5], values["l"], nets[1], nets[3], tuple(sorted((nets[0], nets[2]))))
+            key = (words[5], values["l"], pins[1], pins[3], tuple(sorted((pins[0], pins[2]))))
             if key not in fets:
                 order.append(key)
             fet = fets[key]
             fet["nf"] += 1
             fet["w"] += float(values["w"])
-            for net, area, perimeter in ((nets[0], "ad", "pd"), (nets[2], "as", "ps")):
+            for net, area, perimeter in ((pins[0], "ad", "pd"), (pins[2], "as", "ps")):
                 side = "d" if net == key[4][0] else "s"
                 fet["a" + side] += float(values[area])
                 fet["p" + side] += float(values[perimeter])
         elif name[0] in "Xx":
             model = next(n for n, word in enumerate(words) if word.startswith("sky130_"))
-            others.append(" ".join([name, *map(node, words[1:model]), *words[model:]]))
+            pins = [node(word) for word in words[1:model]]
+            nets.update(pins)
+            others.append(" ".join([name, *pins, *words[model:]]))
         elif name[0] in "Cc":
             a, b, value = node(words[1]), node(words[2]), farads(words[3])
+            nets.update((a, b))
             taken = wells.pop(frozenset((a, b)), 0.0)
             if value - taken < -1e-18:
                 raise ValueError(f"{a} to {b} holds {value:.4g} F, less than its junction's {taken:.4g} F")
@@ -89,6 +94,11 @@ def main(magic, junctions, schematic, out):
             raise ValueError(f"unexpected line in {magic}: {line}")
     if wells:
         raise ValueError(f"no capacitor found for the junctions {sorted(map(sorted, wells))}")
+    # Fail on a port that is no net of the extraction, such as one whose
+    # label Magic lost, because it would be written unconnected.
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise ValueError(f"ports with no net in {magic}: {' '.join(missing)}")
 
     text = ["* gastack_core, extracted by Magic with the well junctions taken out",
             "* Written by layout/gastack_core_pex.py; gastack_switch adds the kit's diodes.",

@@ -80,8 +80,22 @@ class CorePex(unittest.TestCase):
 
     def test_ports_and_other_devices_kept(self):
         code, text, error = run()
-        self.assertIn(".subckt gastack_core ANT G1 VSS B1 DNW", text)
+        self.assertEqual(code, 0, error)
+        self.assertIn(".subckt gastack_core ANT G1 VSS SH_VSS B1 DNW", text)
         self.assertIn("X3 N1 G1 VSS sky130_fd_pr__res_high_po_0p35 l=24.16", text)
+
+    def test_cold_end_kept_apart_from_vss(self):
+        # A shunt cold end is its own port, with the resistor body on VSS
+        code, text, error = run()
+        self.assertEqual(code, 0, error)
+        self.assertIn("X4 N1 SH_VSS VSS sky130_fd_pr__res_high_po_0p35 l=24.16", text)
+
+    def test_port_without_net_fails(self):
+        schematic = written(".subckt gastack_core ANT G1 VSS SH_VSS RX_VSS B1 DNW\n.ends gastack_core\n")
+        code, text, error = run(schematic=schematic)
+        self.assertNotEqual(code, 0)
+        self.assertIn("ports with no net", error)
+        self.assertIn("RX_VSS", error)
 
     def test_capacitors_in_the_same_order_from_any_order(self):
         # Magic's order changes from run to run; the netlist must not

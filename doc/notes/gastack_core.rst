@@ -29,8 +29,9 @@ port for the shunt stacks.
 The core is drawn (section 4). The drawn cell holds no well junction, and
 its p-well and deep n-well nodes are ports. The wrapper gastack_switch
 (cells/gastack_switch.spice) adds the kit's p-well to deep n-well and deep
-n-well to substrate diodes and the RF wiring estimate at each RF port. Every
-deck that holds the core includes the wrapper and instantiates it.
+n-well to substrate diodes, the RF wiring estimate at each RF port, and the
+wiring estimate of each shunt stack's path to VSS. Every deck that holds
+the core includes the wrapper and instantiates it.
 
 2 Ports
 =======
@@ -49,7 +50,9 @@ BA              bodies of the TX series and RX shunt stacks (VSS on, NEG off)
 GB              gates of the RX series and TX shunt stacks
 BB              bodies of the RX series and TX shunt stacks
 VDD             deep n-well bias
-VSS             shunt stack return, substrate and resistor bodies
+VSS             substrate taps and resistor bodies
+TXSH_VSS        cold end of the TX shunt stack, the pin of its VSS strap
+RXSH_VSS        cold end of the RX shunt stack, the pin of its VSS strap
 TXSER_B1 to B5  p-wells of the TX series stack, port end first
 TXSER_DNW       deep n-well of the TX series stack
 RXSH, RXSER,    the same for the RX shunt, RX series and TX shunt stacks
@@ -128,6 +131,15 @@ GB, BB, VDD, VSS) along the bottom. A substrate tap strip along each outer
 edge is tied to VSS. The MIM capacitors sit beside each stack on the ANT
 side, on the tongues of nodes 1 and 2.
 
+Each shunt stack's cold end, the met2 sheet under the lower half of FET 5,
+rises through a via2 to via4 stack of 16.56 by 5.15 um to a VSS strap on
+met4 and met5. The strap is 16.76 um wide and runs 18.15 um straight down
+over the channel to its pin (TXSH_VSS or RXSH_VSS) on the bottom edge of
+the cell. It does not touch the channel's VSS line, which holds the
+substrate taps and the resistor bodies, so each shunt current returns
+through its own pin. The wrapper joins both pins to VSS through the wiring
+estimate of their paths (section 6).
+
 The RF wiring uses the following layers.
 
 ============ ============================================================
@@ -135,17 +147,20 @@ Layer        Use
 ============ ============================================================
 met1         source-drain stripes, widened to 0.29 um for via1
 met2         sheets between FETs, gate joins, collectors
-met3         tongues to the resistors and MIMs, via landings, channel
-met4         ANT and port plates over the via stacks, MIM top plates
-met5         ANT plate (12.75 um wide) and port feeds (16.5 um) to the edge
+met3         tongues to the resistors and MIMs, via landings, channel,
+             cold-end plates
+met4         ANT and port plates over the via stacks, MIM top plates, VSS
+             straps
+met5         ANT plate (12.75 um wide), port feeds (16.5 um) to the edge,
+             VSS straps (16.76 um) to the bottom edge
 ============ ============================================================
 
 Every port is labelled on metal in the top cell: TX and RX on met5 at the
-outer edges, ANT on met5 at the top centre, the arm lines and supplies on
-the channel's met3, and the p-well and deep n-well ports on their met1
-lines. The gates and inner nodes that the stress bench probes (txser_g1,
-txser_n1 and so on) carry labels too, so that the extraction keeps the
-schematic's names.
+outer edges, ANT on met5 at the top centre, TXSH_VSS and RXSH_VSS on met5
+at the bottom edge, the arm lines and supplies on the channel's met3, and
+the p-well and deep n-well ports on their met1 lines. The gates and inner
+nodes that the stress bench probes (txser_g1, txser_n1 and so on) carry
+labels too, so that the extraction keeps the schematic's names.
 
 5 Extraction and well junctions
 ===============================
@@ -163,6 +178,10 @@ netlist:
 - The fingers of each FET are merged into one device with nf, as the
   schematic writes it, which leaves 20 FETs instead of 1,340.
 
+The script stops with an error when a port of the schematic is no net of
+Magic's netlist, because a lost label would otherwise leave that port
+unconnected.
+
 The wrapper then carries the whole junction as the kit's diodes. Magic's
 own netlist with a wrapper for the rest of the junction was the first
 choice and was dropped for three reasons. Magic's deep n-well term alone
@@ -173,7 +192,7 @@ term matched the kit's diode within 6% at best at tt and 15% over the
 corners, because the fixed part follows neither process, temperature nor
 bias. And 1,340 finger devices would load every whole-macro transient.
 signoff's pex check holds the project's netlist to the schematic and to at
-least half of Magic's capacitance (it keeps 3,294 fF).
+least half of Magic's capacitance (it keeps 3,314 fF).
 
 The wrapper's diode sizes follow from the drawn wells and are given in the
 following table. The kit diode is the pw2dn or ps2dn at the drawn area and
@@ -193,10 +212,10 @@ The wells bench (benches/core_wells.sp) holds every port of the extracted
 core and of the wrapper's junctions with a source, drives the middle
 p-well of the TX series and TX shunt stacks in AC at 100 kHz and reads the
 current into their deep n-wells, then drives each deep n-well and reads
-the current into VSS, beside the kit diodes for the same wells. A p-well is
-checked at VDD of reverse bias (an on stack, body at VSS) and at 1.84 VDD
-(an off stack, body at NEG = -0.84 VDD); a deep n-well sits at VDD in every
-mode. Across the four corners this spans 1.62 to 3.64 V. The errors of the
+the current into VSS and the two strap pins, beside the kit diodes for the
+same wells. A p-well is checked at VDD of reverse bias (an on stack, body
+at VSS) and at 1.84 VDD (an off stack, body at NEG = -0.84 VDD); a deep
+n-well sits at VDD in every mode. Across the four corners this spans 1.62 to 3.64 V. The errors of the
 sign-off run of signoff/core.toml, extracted layout, are given in the
 following table (row well_junctions, at most 5%).
 
@@ -205,10 +224,10 @@ Corner     Series   Shunt    Series    Shunt     Series    Shunt
            p-well   p-well   p-well    p-well    deep      deep
            at VDD   at VDD   1.84 VDD  1.84 VDD  n-well    n-well
 ========== ======== ======== ========= ========= ========= ========
-tt         1.92%    1.92%    2.11%     1.99%     0.61%     0.99%
-ss_hot     3.40%    3.49%    0.80%     0.56%     1.15%     1.71%
-ss_cold    1.35%    1.54%    2.28%     1.96%     1.86%     1.91%
-ff_hot     1.23%    1.03%    3.32%     3.41%     2.24%     1.44%
+tt         1.92%    1.92%    2.11%     1.99%     0.61%     1.18%
+ss_hot     3.40%    3.49%    0.80%     0.57%     1.15%     1.55%
+ss_cold    1.35%    1.54%    2.28%     1.97%     1.86%     2.07%
+ff_hot     1.23%    1.02%    3.32%     3.42%     2.24%     1.20%
 ========== ======== ======== ========= ========= ========= ========
 
 ``signoff extract signoff/core.toml`` takes 16 s, and ``make layout``
@@ -218,19 +237,21 @@ ff_hot     1.23%    1.03%    3.32%     3.41%     2.24%     1.44%
 ====================
 
 The layout script writes build/layout/gastack_core_wiring.spice, one
-subcircuit for each of TX, RX and ANT, and the wrapper puts each in series
-with its port. Every element is the kit's: res_generic_m1, m2 and m5 from
-the drawn width and length of each segment, and mrcvia to mrcvia4 for the
-via arrays, with the cut count that Magic's GDS output gives the drawn
-via area. The TX to ANT path is the TX subcircuit plus the ANT one, and
-ANT to RX is its mirror image.
+subcircuit for each of TX, RX and ANT and one for each shunt stack's path
+to VSS. The wrapper puts each port's subcircuit in series with its port,
+and each shunt path between the stack's strap pin and VSS. Every element
+is the kit's: res_generic_m1, m2 and m5 from the drawn width and length of
+each segment, and mrcvia to mrcvia4 for the via arrays, with the cut count
+that Magic's GDS output gives the drawn via area. The TX to ANT path is the
+TX subcircuit plus the ANT one, and ANT to RX is its mirror image. The two
+shunt paths are mirror images too.
 
-A path counts the port feed on met5 from the cell edge to the via stack,
-plus a third of the stack's width where the current spreads into it, the
-via2 to via4 stack, the four met2 sheets between FETs (10 um long, 48.4 um
-wide), and in each FET the met1 stripes (a third of their length) and the
-via1 up to the sheets. The licon and mcon of the stripes belong to the FET
-model. The met4 under the met5 plates is left out, which makes the
+A series path counts the port feed on met5 from the cell edge to the via
+stack, plus a third of the stack's width where the current spreads into
+it, the via2 to via4 stack, the four met2 sheets between FETs (10 um long,
+48.4 um wide), and in each FET the met1 stripes (a third of their length)
+and the via1 up to the sheets. The licon and mcon of the stripes belong to
+the FET model. The met4 under the met5 plates is left out, which makes the
 estimate high. The split of one path at tt, with the kit's nominal sheet
 and via values, is given in the following table.
 
@@ -246,41 +267,75 @@ Via1, stripes to sheets                   0.111 ohm
 Total                                     0.587 ohm
 ========================================= ===========
 
-The core's rf bench (benches/core_rf.sp) prints each path from the kit's
-models at every corner. The values of the sign-off run of
-signoff/core.toml are given in the following table. Both paths are equal.
+A shunt path counts the shunt stack's own metal in the same way (the via2
+to via4 stack under the port plate, the four met2 sheets, 16.76 um wide,
+and each FET's stripes and via1) and its ground return: the via2 to via4
+stack at the cold end and the met5 strap from the near edge of that stack
+to the pin, plus a third of the stack's height. The extraction holds each
+sheet as one node, so the whole path is added at the cold end, as a series
+stack's own metal is added at its port. The split at tt is given in the
+following table.
 
-========== ============ ===================
-Corner     Path         Against tt
-========== ============ ===================
-tt         0.611 ohm    (limit 1 ohm)
-ss_hot     1.066 ohm    +74%
-ss_cold    0.824 ohm    +35%
-ff_hot     0.520 ohm    -15%
-========== ============ ===================
+========================================= ===========
+Part                                      Resistance
+========================================= ===========
+Via2 to via4 stack, port plate            0.066 ohm
+Sheets between FETs, met2                 0.298 ohm
+Stripes, met1                             0.483 ohm
+Via1, stripes to sheets                   0.368 ohm
+Ground return, via2 to via4 stack         0.025 ohm
+Ground return, strap, met5                0.024 ohm
+Total                                     1.264 ohm
+========================================= ===========
+
+The core's rf bench (benches/core_rf.sp) prints each path from the kit's
+models at every corner, and the ground return alone. The values of the
+sign-off run of signoff/core.toml are given in the following table. The
+two series paths are equal, and so are the two shunt paths.
+
+========== ============ =========== ============ =========== =============
+Corner     Series path  Against tt  Shunt path   Against tt  Ground return
+========== ============ =========== ============ =========== =============
+tt         0.611 ohm    (limit 1)   1.333 ohm                0.050 ohm
+ss_hot     1.066 ohm    +74%        2.503 ohm    +88%        0.089 ohm
+ss_cold    0.824 ohm    +35%        1.995 ohm    +50%        0.068 ohm
+ff_hot     0.520 ohm    -15%        1.099 ohm    -18%        0.033 ohm
+========== ============ =========== ============ =========== =============
 
 The rise at ss_hot is larger than the 35 to 40% of the metal alone, because
 the kit's via resistance at the high corner is 1.9 (via2 to via4) to 2.6
-(via1) times its typical value.
+(via1) times its typical value. Via1 carries a larger share of a shunt
+path, so that path rises more.
+
+The shunt paths sit in series with the on shunt stack, so they take
+isolation. The sign-off run of signoff/core.toml gave 37.44 dB at tt and
+35.09 dB at ss_hot, against 37.88 and 35.60 dB from the same bench on the
+previous layout, which had no shunt path in the estimate, and the loss
+rose by at most 0.0004 dB. Copies of the run's tt and ss_hot decks, run by
+ngspice with signoff's start-up file, gave 37.88 and 35.60 dB with the
+shunt paths shorted, so the straps' own capacitance moves neither figure,
+and 37.86 and 35.58 dB with the ground return alone. The rest comes from
+the stack's own metal.
 
 7 Results
 =========
 
 The figures below come from the sign-off run of signoff/core.toml and from
 ``signoff sim signoff/gastack.toml BENCH --corner CORNER``, on the
-extracted core with the wrapper's junctions and wiring estimate. The core's
-own rf bench holds the arm lines at their settled levels through 1 kohm
-(on: VDD and VSS; off: NEG = -0.50 VDD); the macro's rf bench drives them
-from the arm drivers with NEG held at -0.50 VDD.
+extracted core with the wrapper's junctions and wiring estimate, shunt
+paths included. The core's own rf bench holds the arm lines at their
+settled levels through 1 kohm (on: VDD and VSS; off: NEG = -0.50 VDD); the
+macro's rf bench drives them from the arm drivers with NEG held at the
+same -0.50 VDD.
 
 ========== ============ ======== ============ ========
 Corner     Core rf      Core rf  Macro rf     Macro rf
            il_db        iso_db   il_db        iso_db
 ========== ============ ======== ============ ========
-tt         1.115        37.9     1.118        37.9
-ss_hot     1.422        35.6     1.424        35.6
-ss_cold    1.224        37.2     1.226        37.3
-ff_hot     1.122        37.5     1.127        37.5
+tt         1.115        37.4     1.121        37.5
+ss_hot     1.423        35.1     1.427        35.2
+ss_cold    1.224        36.7     1.229        36.7
+ff_hot     1.122        37.2     1.129        37.2
 ========== ============ ======== ============ ========
 
 At tt on the extracted core, the stress bench at 1.98 V gave vpeak_v =
@@ -289,7 +344,7 @@ bound, the top of its sweep), the ready bench il_delta_db = 0.0043 dB, and
 a whole-macro wake run 0.937 us.
 
 With the same wrapper on the schematic core (``--schematic``), the core's
-rf bench gave 0.973 dB and 42.7 dB at tt, so the extracted capacitance adds
+rf bench gave 0.973 dB and 42.3 dB at tt, so the extracted capacitance adds
 0.14 dB of loss and takes 4.8 dB of isolation. The first cut's schematic
 figures are given in the following table, without the RF wiring.
 
@@ -413,6 +468,19 @@ Script errors passing unnoticed. Magic exits with status 0 when its script
 stops on an error. ``make layout`` removes the outputs first and checks
 that each was written.
 
+Shunt ground through the channel. The first layout took each shunt
+stack's cold end down on met2 to the channel's VSS line, 0.8 um of met3
+whose pin sat at the TX edge, about 155 um from the RX shunt stack and
+46 um from the TX shunt stack. The extraction holds no resistance, and the
+wiring estimate then held the series paths only, so no bench saw that
+return. A copy of the core's rf deck as signoff ran it on that layout,
+with the channel written as the kit's res_generic_m3 (0.8 um wide, 155 um
+and 46 um long) in series with each stack's own metal of section 6 and run
+by ngspice with signoff's start-up file, gave 35.30 dB of isolation at tt
+and 33.16 dB at ss_hot, against 37.44 and 35.09 dB with the straps. Each cold
+end now has its own VSS strap and pin (section 4), and both shunt paths
+are in the estimate.
+
 11 Notes
 ========
 
@@ -422,11 +490,6 @@ limit is the real ceiling on power. Each tone run lasts 6.9 ns, shorter
 than the gate, body and deep n-well time constants (30 ns to 150 ns). A
 trial with 30 ns tones showed a dip of 0.09 dB near +18 dBm from the wells
 self-biasing, which the short runs do not capture.
-
-The shunt paths' wiring is not added: their four met2 sheets, stripes and
-via1 come to about 1.3 ohm at tt by the same count (by hand, not by the
-script). It sits in series with the on shunt stack's 25 ohm, where it
-moves isolation by about 0.4 dB, against more than 15 dB of margin.
 
 The core's DRC runs the kit's KLayout deck and Magic's full rules, without
 antenna and density rules. The gate and body lines keep the whole-macro
