@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------
 * The mapped netlist runs in Icarus (build/logic/gastack_ctrl.vvp, made by
 * `make logic`) behind transistor-level kit cells, so every block around
-* the controller drives and is loaded by real transistors. EN and SLEEP
-* come straight from PD through the mapped netlist's own inv_1 and buf_1.
+* the controller drives and is loaded by real transistors. SLEEP comes
+* from EN through the mapped netlist's own inv_1.
 .subckt gastack_controller VDD VSS CLK PD TXEN RDY REG EN PEN SLEEP AON AOFF BON BOFF READY
 
 * ==================================================================
@@ -17,14 +17,18 @@ XIRDY  RDY  VSS VSS VDD VDD rdy_in  sky130_fd_sc_hd__buf_1
 XIREG  REG  VSS VSS VDD VDD reg_in  sky130_fd_sc_hd__buf_1
 
 * Fanout beyond the receiving buffer, from the Liberty pin capacitances of
-* the mapped netlist (16 flop clocks, 16 flop resets on EN, three TXEN pins)
-CCLK   CLK  VSS 26.5f
-CEN    EN   VSS 57.5f
-CTXEN  TXEN VSS 3.9f
+* the mapped netlist (22 flop clocks; six flop sets, an inv_1 and a nor3 on
+* PD; three TXEN pins; two RDY pins)
+CCLK   CLK  VSS 37.2f
+CPD    PD   VSS 23.1f
+CTXEN  TXEN VSS 4.5f
+CRDY   RDY  VSS 2.2f
 
 * ==================================================================
 * Mapped netlist in Icarus
 * ==================================================================
+* An unknown output reaches the analog side as 0, so until PD first falls
+* EN reads low and SLEEP high, the sleeping macro's state.
 * A single threshold at VDD/2: with a band, an edge passes through the
 * unknown state, and the flops take it as a clock with an unknown D.
 .model gastack_logic_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -33,13 +37,13 @@ CTXEN  TXEN VSS 3.9f
 
 ATOLOGIC [clk_in pd_in txen_in rdy_in reg_in] [d_clk d_pd d_txen d_rdy d_reg] gastack_logic_in
 ALOGIC   [d_clk d_pd d_txen d_rdy d_reg] [d_en d_pen d_sleep d_aon d_aoff d_bon d_boff d_ready] gastack_logic
-AFROMLOG [d_pen d_aon d_aoff d_bon d_boff d_ready] [pen_out aon_out aoff_out bon_out boff_out ready_out] gastack_logic_out
+AFROMLOG [d_en d_pen d_aon d_aoff d_bon d_boff d_ready] [en_out pen_out aon_out aoff_out bon_out boff_out ready_out] gastack_logic_out
 
 * ==================================================================
 * Output pins
 * ==================================================================
-XOEN    PD        VSS VSS VDD VDD EN    sky130_fd_sc_hd__inv_1
-XOSLEEP PD        VSS VSS VDD VDD SLEEP sky130_fd_sc_hd__buf_1
+XOEN    en_out    VSS VSS VDD VDD EN    sky130_fd_sc_hd__buf_1
+XOSLEEP EN        VSS VSS VDD VDD SLEEP sky130_fd_sc_hd__inv_1
 XOPEN   pen_out   VSS VSS VDD VDD PEN   sky130_fd_sc_hd__buf_1
 XOAON   aon_out   VSS VSS VDD VDD AON   sky130_fd_sc_hd__buf_1
 XOAOFF  aoff_out  VSS VSS VDD VDD AOFF  sky130_fd_sc_hd__buf_1

@@ -38,10 +38,28 @@ module gastack_ctrl (
     logic       a_on, a_off, b_on, b_off, settled;
     logic       a_on_next, a_off_next, b_on_next, b_off_next, settled_next;
 
-    // Asynchronous controls
-    // The clock exists only while EN is high, so EN and SLEEP follow PD directly.
-    assign EN    = ~PD;
-    assign SLEEP = PD;
+    // Sleep entry
+    // PD takes both arms to ground at once, while the pump's reservoir
+    // still holds NEG, and EN falls and SLEEP rises six clocks later, once
+    // the lines have settled. PD low sets the register at once, because
+    // the clock exists only while EN is high. It is a shift register and
+    // not a counter, so that with PD high any power-up state is flushed to
+    // sleep within six clocks; and it holds EN rather than SLEEP, so that an
+    // unknown register reads as asleep wherever unknown is taken as 0.
+    localparam int SLEEP_CLOCKS = 6;
+
+    logic [SLEEP_CLOCKS-1:0] awake;
+
+    always_ff @(posedge CLK or negedge PD) begin
+        if (!PD) begin
+            awake <= '1;
+        end else begin
+            awake <= {awake[SLEEP_CLOCKS-2:0], ~PD};
+        end
+    end
+
+    assign EN    = awake[SLEEP_CLOCKS-1];
+    assign SLEEP = ~EN;
 
     // Synchronisers
     always_ff @(posedge CLK or posedge PD) begin
@@ -143,7 +161,9 @@ module gastack_ctrl (
     // Outputs
     // Cross-gated so that no register state, even a random one at power-up,
     // turns both arms on. READY drops at once when TXEN leaves the settled
-    // mode, ahead of the synchroniser, so TX is never driven into the shunt.
+    // mode, ahead of the synchroniser, so TX is never driven into the shunt,
+    // and it needs the detector's RDY itself, so that a register powered up
+    // settled cannot raise it before the rail is there.
     assign AON   = a_on & ~b_on;
     assign BON   = b_on & ~a_on;
     assign AOFF  = a_off;
@@ -153,6 +173,6 @@ module gastack_ctrl (
     // trip. The oscillator's latch takes PEN up only while CLK is low, so an
     // edge of REG at any time ends or starts whole phases.
     assign PEN   = ~(REG | reg_sync | PD);
-    assign READY = settled & ~(TXEN ^ tx);
+    assign READY = settled & RDY & ~(TXEN ^ tx);
 
 endmodule

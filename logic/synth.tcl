@@ -22,6 +22,7 @@ opt_clean -purge
 
 # Port-to-port wires become buffers, so every port is a node of its own
 insbuf -buf sky130_fd_sc_hd__buf_1 A X
+opt_clean -purge
 check -assert
 stat -liberty $liberty
 
