@@ -38,7 +38,7 @@ vtxen txen_s 0 {vdd}
 .ic v(xdut.xdrva.wq)=0 v(xdut.xdrvb.wq)=0
 .option trtol=1 chgtol=1e-15 klu
 .tran 1n 12u
-.save i(vsupply) v(ready) v(vdd_s) v(xdut.pen) v(xdut.ga) v(xdut.gb) v(xdut.neg) v(xdut.rdy) v(xdut.clk)
+.save i(vsupply) v(ready) v(vdd_s) v(xdut.pen) v(xdut.ga) v(xdut.gb) v(xdut.neg) v(xdut.rdy) v(xdut.clk) v(xdut.sleep)
 
 * ==================================================================
 * Figures
@@ -71,11 +71,14 @@ let active_ua = -active_mean*1e6
 let cycle_us = (cycle_end - cycle_start)*1e6
 print sleep_ua active_ua cycle_us
 
-* Sequence: READY rises at the ninth clock after RDY (two synchroniser
-* stages, the step into SETTLE and six clocks in SETTLE), or the tenth if
-* RDY comes too late for the first; and at the end of the cycle READY is
-* high, arm A on and arm B off. A flop that flips between clocks moves
-* READY and the regulation cycle, and with them active_ua.
+* Sequence: SLEEP high through the sleep window, as the controller's
+* operating point is taken to be asleep; READY rises at the ninth clock
+* after RDY (two synchroniser stages, the step into SETTLE and six clocks
+* in SETTLE), or the tenth if RDY comes too late for the first; and at the
+* end of the cycle READY is high, arm A on and arm B off. A flop that flips
+* between clocks moves READY and the regulation cycle, and with them
+* active_ua.
+meas tran sleep_least min v(xdut.sleep) from=0.1u to=0.3u
 meas tran rdy_at   when v(xdut.rdy)=$&half rise=1
 meas tran clock_9  when v(xdut.clk)=$&half rise=9 from=$&rdy_at
 meas tran clock_10 when v(xdut.clk)=$&half rise=10 from=$&rdy_at
@@ -85,7 +88,7 @@ let ready_end = v(ready)[$&last]
 let ga_end = v(xdut.ga)[$&last]
 let gb_end = v(xdut.gb)[$&last]
 let neg_end = v(xdut.neg)[$&last]
-let sequence_fault = ready_off_clock or (ready_end lt half) or (ga_end lt 0.9*supply) or (gb_end gt neg_end + 0.1*supply)
+let sequence_fault = (sleep_least lt half) or ready_off_clock or (ready_end lt half) or (ga_end lt 0.9*supply) or (gb_end gt neg_end + 0.1*supply)
 print sequence_fault
 quit
 .endc

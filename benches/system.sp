@@ -10,7 +10,8 @@
 * PD is released at 10 ns with TXEN high. The TX tone runs at 2 us, past
 * the slowest wake-up. TXEN then falls, the RX tone runs once the
 * synchroniser, the break and the six settling clocks are over at 12 MHz,
-* TXEN rises again, and PD is raised from the regulated rail.
+* TXEN rises again, and PD is raised from the regulated rail. The run goes
+* on until SLEEP has risen and NEG has returned to VSS.
 .param t_pd    = 10n
 .param t_tx    = 2.0u
 .param t_tone  = 30n
@@ -19,7 +20,7 @@
 .param t_back  = 3.5u
 .param t_check = 4.8u
 .param t_sleep = 4.85u
-.param t_stop  = 5.15u
+.param t_stop  = 5.6u
 .param p_tone  = 0
 .param a_tone  = {2*sqrt(100*1e-3*pwr(10, p_tone/10))}
 
@@ -65,8 +66,8 @@ quit
 .meas tran neg_peak    max v(xdut.neg) from={t_txen} to={t_rx}
 .meas tran droop_v     param='neg_peak - neg_change'
 
-* Deepest NEG while regulating, with the overshoot of each burst
-.meas tran neg_deepest       min v(xdut.neg) from={t_tx - 1u} to={t_sleep}
+* Deepest NEG from PD release, with the overshoot of each burst
+.meas tran neg_deepest       min v(xdut.neg) from={t_pd} to={t_sleep}
 .meas tran neg_deepest_ratio param='-neg_deepest/vdd'
 
 * ==================================================================
@@ -91,10 +92,4 @@ quit
 .meas tran rx_right   param='gb_rx > 0.9*vdd && ga_rx < neg_rx + 0.1*vdd ? 1 : 0'
 .meas tran back_right param='ready_back > vdd/2 && ga_back > 0.9*vdd && gb_back < neg_back + 0.1*vdd ? 1 : 0'
 .meas tran sequence_fault param='tx_right*rx_right*back_right > 0.5 ? 0 : 1'
-
-* ==================================================================
-* Sleep
-* ==================================================================
-* Largest excursion of any gate or body line while asleep at the start
-.meas tran sleep_line_v max par('max(max(abs(v(xdut.ga)), abs(v(xdut.ba))), max(abs(v(xdut.gb)), abs(v(xdut.bb))))') from=0 to={t_pd}
 .end

@@ -27,7 +27,7 @@ vtxen txen_s 0 {vdd}
 * failed one is a transient that can leave a latch unsettled.
 .option trtol=1 klu itl1=500
 .tran 1n 6u
-.save v(ready) v(pd) v(vdd_s) v(xdut.ga) v(xdut.gb) v(xdut.neg)
+.save v(ready) v(pd) v(vdd_s) v(xdut.ga) v(xdut.gb) v(xdut.neg) v(xdut.rdy)
 
 .control
 stop when v(ready) > 0.8
@@ -48,13 +48,17 @@ meas tran ready_at when v(ready)=$&half rise=1
 let wake_us = (ready_at - pd_at)*1e6
 print wake_us
 
-* Sequence: 10 ns after READY, arm A on and arm B off (TXEN high)
+* Sequence: NEG past the shallowest ready trip when READY rises, and 10 ns
+* later READY and RDY still high, arm A on and arm B off (TXEN high)
+meas tran neg_at_ready find v(xdut.neg) at=$&ready_at
 let last = length(time) - 1
+let ready_end = v(ready)[$&last]
+let rdy_end = v(xdut.rdy)[$&last]
 let ga_end = v(xdut.ga)[$&last]
 let gb_end = v(xdut.gb)[$&last]
 let neg_end = v(xdut.neg)[$&last]
-let sequence_fault = (ga_end lt 0.9*supply) or (gb_end gt neg_end + 0.1*supply)
-print ga_end gb_end neg_end sequence_fault
+let sequence_fault = (neg_at_ready gt -0.5*supply) or (ready_end lt half) or (rdy_end lt half) or (ga_end lt 0.9*supply) or (gb_end gt neg_end + 0.1*supply)
+print neg_at_ready ready_end rdy_end ga_end gb_end neg_end sequence_fault
 quit
 .endc
 .end

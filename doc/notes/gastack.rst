@@ -337,3 +337,84 @@ first rises. WQB's load capacitor now goes to VDD instead of VSS, so the
 latch powers up cleared (gastack_drv.rst, section 4), and either state
 is safe at power-up, as G, B and NEG start at VSS and the first off or
 on sets it.
+
+1.16 Gate and body lines left off VSS at sleep entry
+----------------------------------------------------
+
+The row sleep_lines was read from 0 to 10 ns of the system deck, at the
+sleeping operating point, where the 1.8 Mohm holds put every line at VSS,
+so it read about 0.1 mV whatever a sleep entry left. After a real entry
+from TX mode at tt, 300 ns after PD rose, NEG was at -0.009 V but GB was
+at -0.635 V, BB at -0.507 V and GA at +0.182 V. PD raised SLEEP and put
+both arms in the ground state at the same moment, so NEG collapsed while
+the drivers were still taking their lines to VSS. The devices that take a
+line to VSS in the ground state (K2 for N and the gate line, the body
+stage's pull-up for B) are PMOS devices gated from the NEG domain, and
+they lost their drive as NEG rose, leaving each line where it stood.
+
+The controller now enters sleep in order. PD takes both arms to the
+ground state at once, as before, while the reservoir still holds NEG,
+and EN falls and SLEEP rises six clocks later, from a register that PD
+low sets at once (logic/gastack_ctrl.sv). A shift register is used
+rather than a counter, so that with PD high any power-up state reaches
+SLEEP within six clocks, and it holds EN rather than SLEEP, because the
+co-simulation gives an unknown output as 0, which then reads as asleep.
+In a run of the sleep deck at tt, 50 ns after PD rose from TX mode GA was
+at 0.022 V, BA at -0.021 V and BB at -0.023 V, and 200 ns after, all three
+were within 5 mV of VSS.
+
+The gate line of the arm that was off cannot reach VSS this way. It comes
+up from NEG through N2, whose gate is at VSS in the ground state entered
+from off, so it stops about one threshold below VSS (-0.37 to -0.44 V
+over the corners). N2's gate cannot be raised while G is still near NEG
+without putting more than VDD across it (gastack_drv.rst, section 2).
+When NEG then collapses, K2 lets go of N, and the line sinks to -0.42 to
+-0.50 V before its hold takes it back, with a time constant of 4.8 us at
+ff_hot to 7.6 us at ss_cold.
+The lines are therefore judged 20 us after PD rises, in the sleep deck,
+which enters sleep from RX mode and from TX mode and judges each entry
+on its own. Its figures at the four corners (schematic, the core
+extracted, `signoff sim signoff/gastack.toml sleep --corner C`) are given
+in the following table, with the wake begun 1 us after a sleep entry from
+TX mode, while the off arm's gate line is still near -0.4 V.
+
+========= ================= ================= ===========
+Corner    Lines after RX    Lines after TX    Quick wake
+========= ================= ================= ===========
+tt        30.9 mV           31.0 mV           0.938 us
+ss_hot    32.8 mV           32.9 mV           1.273 us
+ss_cold   40.4 mV           40.7 mV           1.557 us
+ff_hot    11.9 mV           11.9 mV           0.697 us
+========= ================= ================= ===========
+
+The quick wake reaches READY in RX mode with the arms right at every
+corner, so a wake need not wait for the lines. The system deck still ends
+with a sleep entry from TX mode, now run until NEG is back at VSS, so that
+the device-voltage check covers the whole entry.
+
+1.17 Supply ramps judged from half the supply
+---------------------------------------------
+
+The supply-ramp decks judged their figures only from 250 ns after the
+ramp ended, and the controller clears a random READY within three clocks,
+inside that window, so neither figure could be tripped by what it guards,
+and a macro that never woke (note 1.8) read 0. Both decks now judge from
+the moment VDD passes half its final value, with each threshold taken
+from the supply of the moment. ramp_low runs until 50 ns after READY
+rises, or to 6 us, and fails unless READY is high with arm A on and arm B
+at NEG at its end. ramp_high fails unless SLEEP is high at its end, which
+takes six clocks when the controller powers up awake (it did at ss_cold,
+where SLEEP rose at about 1.2 us).
+
+Judged from half the supply, a controller that powers up in the settled
+state would hold READY high for up to three clocks with the rail not
+there. READY now also needs the detector's RDY itself, not only the
+synchronised copy, so a READY before RDY cannot come from any register
+state, and READY falls at once if the rail is lost.
+
+The body lines are left out of ramp_high's figure. While the supply ramps,
+the deep n-wells follow VDD through their 100 kohm, and the p-well
+junctions lift the body lines: in a run at ss_cold they reached 0.285 V
+at the end of the ramp and were still at 0.24 V 1.5 us later, on their
+1.8 Mohm holds. This follows from the wells and not from the controller.
+The gate lines rose to 0.135 V in the same run.
