@@ -11,9 +11,14 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all logic layout test check
 
-# Whole macro at typical
+# Whole macro and core at typical, with their figures and open rows. A
+# row missed but held in signoff/pending does not fail the build; a failed
+# run or an unlisted miss does.
 all: logic layout
-	signoff sim $(CONFIG) system --corner tt --samples 0
+	@status=0; \
+	tools/headline.sh $(CONFIG) system build/main/system loss_db wake_us neg_deepest_ratio || status=1; \
+	tools/headline.sh $(CONFIG) rf build/main/rf il_db iso_db || status=1; \
+	exit $$status
 
 # Controller netlist, as kit cells and as an Icarus image
 logic: $(CTRL).spice $(CTRL).vvp
