@@ -101,8 +101,13 @@ end
 print park_fault
 
 * dead time, both transitions, over full running and after PEN returns
-let dead_min = 1
-let dead_max = -1
+* Each edge is cleared before it is measured, because a failed measure
+* keeps its old value. A window with no edge, or any edge not found, sets
+* dead_min_ns to -1000 and dead_max_ns to 1000, outside both rows.
+let dead_min = 1e3
+let dead_max = -1e3
+let gaps = 0
+let missing = 0
 let count = floor((window2 - window1)/period) - 1
 let pass = 0
 while pass < 2
@@ -113,14 +118,24 @@ while pass < 2
     let stop = window3
     let count = floor((window3 - pen_rise)/period) - 1
   end
+  if count < 1
+    let missing = missing + 1
+  end
   let edge = 1
   while edge <= count
+    let fall1 = -1
+    let rise2 = -1
+    let fall2 = -1
+    let rise1 = -1
     meas tran fall1 when v(ph1)=$&half fall=$&edge from=$&start to=$&stop
     let search = fall1 - period/4
     meas tran rise2 when v(ph2)=$&half rise=1 from=$&search
     meas tran fall2 when v(ph2)=$&half fall=$&edge from=$&start to=$&stop
     let search = fall2 - period/4
     meas tran rise1 when v(ph1)=$&half rise=1 from=$&search
+    if fall1 < 0 or rise2 < 0 or fall2 < 0 or rise1 < 0
+      let missing = missing + 1
+    end
     let gap = (rise2 - fall1)*1e9
     if gap < dead_min
       let dead_min = gap
@@ -135,12 +150,18 @@ while pass < 2
     if gap > dead_max
       let dead_max = gap
     end
+    let gaps = gaps + 2
     let edge = edge + 1
   end
   let pass = pass + 1
 end
+if missing > 0 or gaps < 1
+  let dead_min = -1e3
+  let dead_max = 1e3
+end
 let dead_min_ns = dead_min
 let dead_max_ns = dead_max
+print gaps missing
 print dead_min_ns dead_max_ns
 
 * sleep, after the stop

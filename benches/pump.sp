@@ -146,9 +146,12 @@ Vph2 p2s  0    pwl(
 Rph1 p1s  ph1  50
 Rph2 p2s  ph2  50
 
-* sleep request at 4.52 us
+* sleep request at 4.52 us, through the controller's output cell on its
+* own rail
+Vdc  vdc  0    {vdd}
 Vslp slps 0    pwl(0 0 4.52u 0 4.5202u {vdd})
-Rslp slps sleep 1k
+Rslp slps slpa 1k
+XBSLP slpa vss vss vdc vdc sleep sky130_fd_sc_hd__buf_1
 
 xdut vdd vss ph1 ph2 sleep neg gastack_pump
 
@@ -160,8 +163,11 @@ XCL  neg  vss  sky130_fd_pr__cap_mim_m3_1 w=89.4 l=89.4
 Il   vss  neg  pwl(0 0 3u 0 3.01u 10u 4.5u 10u 4.51u 0)
 
 * Gear integration: the trapezoidal rule rings for a few steps after each
-* fast edge and puts false overshoot on the logic nodes.
-.option method=gear
+* fast edge and puts false overshoot on the logic nodes. A relative
+* tolerance of 1e-4, because at the default the peaks of the logic edges
+* depend on the steps taken, and dev_ratio moved by up to 1.7 %. With it
+* a 10 ps step limit changes the figure by under 0.1 %.
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -39,6 +39,8 @@ XCR  NEG  VSS  sky130_fd_pr__cap_mim_m3_1 w=141.4 l=141.4 $ 40 pF
 * awake request and its delayed copy
 XMPA AWK  SLEEP VDD  VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 as=0.58  ad=0.58  ps=4.58 pd=4.58
 XMNA AWK  SLEEP VSS  VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58 pd=2.58
+XCSL SLEEP VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, so the output cell's edge overshoots its rail less
+XCAW AWK  VSS  sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF, so the SLEEP edge couples less onto AWK
 XMPD1 DL1 AWK  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  as=0.122 ad=0.122 ps=1.42 pd=1.42
 XMND1 DL1 AWK  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  as=0.122 ad=0.122 ps=1.42 pd=1.42
 XCD1  DL1 VSS  sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ delay, about 2 ns at tt

@@ -80,16 +80,17 @@ dead time is taken at VDD/2 crossings over both transitions, for about
 twenty cycles of running at tt and for the first cycles after PEN
 returns, and is negative for an overlap. park_fault is 1 if both phases are low or both
 high at any time from 2 ns after the first clock fall that follows PEN
-falling, until PEN rises (about 600 ns). The schematic figures at the
-four corners are given in the following table.
+falling, until PEN rises (about 600 ns). The schematic figures from
+`signoff sim signoff/gastack.toml osc --corner CORNER` at the four
+corners are given in the following table.
 
 =======  =========  ============  ============  ==========  ==========  =========
 Corner   freq_mhz   dead_min_ns   dead_max_ns   park_fault  active_ua   sleep_ua
 =======  =========  ============  ============  ==========  ==========  =========
-tt       21.44      0.419         0.439         0           308.6       0.016
+tt       21.44      0.419         0.436         0           308.6       0.016
 ss_hot   15.04      0.600         0.613         0           214.2       0.034
 ss_cold  13.61      0.661         0.675         0           192.6       0.001
-ff_hot   27.10      0.303         0.313         0           406.5       5.36
+ff_hot   27.10      0.302         0.316         0           406.8       5.36
 =======  =========  ============  ============  ==========  ==========  =========
 
 The active current includes the charge of the two grounded 3.3 pF loads,
@@ -131,3 +132,12 @@ deliberately broken copy that parked both phases low then stopped the run
 on a failed measure instead of reporting the fault. The window now opens
 2 ns after the first clock fall that follows PEN falling, and that copy
 reports park_fault = 1.
+
+The dead-time loop started from 1 ns and kept that value when it found
+no edge, so a window without phase edges read as a pass. A copy of the
+testbench whose first window held no edge gave dead_min_ns = 0.422 ns at
+tt, from the second window alone. Each edge is now cleared before it is
+measured and the gaps are counted, and an empty window or an edge not
+found sets dead_min_ns to -1000 ns and dead_max_ns to 1000 ns, outside
+both rows. The same copy now misses both rows, and a copy with PEN held
+low is voided by its failed measures.
