@@ -418,3 +418,47 @@ junctions lift the body lines: in a run at ss_cold they reached 0.285 V
 at the end of the ramp and were still at 0.24 V 1.5 us later, on their
 1.8 Mohm holds. This follows from the wells and not from the controller.
 The gate lines rose to 0.135 V in the same run.
+
+1.18 Devices that span the domains (out of reach as written)
+------------------------------------------------------------
+
+The row crossing_voltage takes dev_cross_ratio of the system deck at every
+corner: the largest terminal-pair or well-junction voltage, over VDD, of
+the devices whose terminals reach more than a quarter of VDD both above and
+below VSS. These are the output stages of the drivers (N2, P2 and their
+keepers), the devices that finding 4 of the design review was about. The
+ordered sleep entry (note 1.16) did not remove the case seen at sleep
+entry, because it is the same on to ground edge that every change of TXEN
+makes. With the present circuits the figure is 1.0101 to 1.0126 over the
+corners (ss_cold worst, schematic bias blocks with the core extracted), on
+N2 from drain to gate as the on arm's line leaves VDD, and about 1.01
+while the RF tone runs, when the series gates couple the tone back onto
+the gate line.
+
+In the on state N2 holds G at VDD against its gate GN and its source N,
+both at VSS, and P2 holds M at VDD against its gate at VSS. Each pair
+sits at exactly VDD (0.5 mV less, the hold current through the VDD path),
+so any feed-through of a logic edge or of the tone onto G, M, GN or N
+lifts the figure past 1.0. Three trials on copies of the project (system
+deck, `signoff sim`, at tt and at ss_cold, where the row is worst) are
+given in the following table.
+
+=== ========================================== ======== ======== =============================================
+#   Change                                     tt       ss_cold  Pair that sets the figure
+=== ========================================== ======== ======== =============================================
+1   ordered sleep entry, kept (note 1.16)      1.0120   1.0126   N2 drain to gate at the on to ground edge
+2   1 pF MIM from each gate line to VSS at     1.0058   1.0330   tt: N2 drain to gate at the break;
+    its driver                                                   ss_cold: P2 drain to source as G rises
+                                                                 from NEG at wake
+3   as 2, with N2's gate capacitor raised      1.0051   1.0330   tt: P2 gate to source, M above VDD at the
+    from 200 to 800 fF                                           PG edge; ss_cold: as 2
+=== ========================================== ======== ======== =============================================
+
+The capacitor on the gate line halved the figure at tt, as the tone and
+the PG edge move G less, but at ss_cold it slowed G against M, so M
+reached VDD while G was still below VSS and P2 saw 1.033 VDD; it was not
+kept. A figure of at most 1.0 needs a static margin on both sides of the
+output stage (G's high level below VDD, or N and GN above VSS, by more
+than the feed-through), which the rails of the driver do not give, so the
+row stays in signoff/pending with these three records, as the other
+device-voltage rows do (note 1.11).

@@ -230,6 +230,29 @@ cure lies in the core (shorter drain-source resistors) or in the
 sequence. The lumped load of the earlier deck had no inner nodes, which
 is why it read 91 to 143 ns.
 
+Three changes were tried against driver_settle at ss_hot, where it is
+worst, on copies of the project (`signoff sim signoff/gastack.toml drv
+--corner ss_hot`, with `--schematic` for the two core changes, whose
+unchanged reference read 246.2 ns against 250.5 ns extracted). They are
+given in the following table.
+
+=== ============================================== ========== ==============================
+#   Change                                         settle_ns  Node that settles last
+=== ============================================== ========== ==============================
+1   body stage twice as wide (XMPO 12 um, XMNO 8   243.3      middle series body, ground to
+    um), extracted core                                       off
+2   series body resistors 15 kohm in place of 30   197.4      middle shunt body, behind its
+    kohm, schematic core                                      100 kohm
+3   drain-source resistors 50 kohm in place of     215.0      middle series body, ground to
+    100 kohm, schematic core                                  off
+=== ============================================== ========== ==============================
+
+The driver's own strength does not move the figure. Each core change
+moves it, but 170 ns would need the series and shunt body resistors and
+the drain-source resistors all lowered, which sets the loss, the
+isolation and the compression of the drawn core, so the row is left out
+of reach for this core, with these three records.
+
 The function holds: the six SETTLE clocks before READY last 280 ns at tt
 (21.44 MHz), 399 ns at ss_hot, 441 ns at ss_cold and 221 ns at ff_hot,
 each longer than the settling at its corner. When READY rises, the inner
