@@ -171,9 +171,9 @@ them are listed in the following table.
      - Each gate and body line is held to VSS by a 1.8 Mohm res_high_po in
        its driver, 1.1 uA from NEG at -0.84 VDD and 1.98 V with the resistor
        at its low corner. No switched hold.
-     - Project rows sleep_lines (system bench, every corner) and
-       driver_neg_load (drv bench, at most 3.4 uA); wake_up at every corner
-       carries the holds' load.
+     - Project rows sleep_lines (sleep bench, every corner, 20 us after
+       each sleep entry, finding 18) and driver_neg_load (drv bench, at
+       most 3.4 uA); wake_up at every corner carries the holds' load.
    * - 14
      - A DC-defined level shifter within VDD: a write path through one
        VSS-gated p-cascode carries its threshold plus the NEG depth
@@ -221,3 +221,99 @@ them are listed in the following table.
        resistors and via models, so it follows the corner.
      - Row insertion_loss on the extracted core at every corner; the
        README gives the estimate at each corner.
+
+4 Review of the drawn core
+==========================
+
+The macro with the drawn and extracted core was read by two reviewers who
+had no part in it, one on the circuits and one on the benches, each with
+at most two short runs. Each finding was shown on a run. The cases and
+what covers them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - sleep_lines was read at the sleeping operating point, where the
+       holds force every line to VSS. After a real sleep entry from TX
+       mode, 300 ns after PD, GB was at -0.635 V, BB at -0.507 V and GA
+       at +0.182 V, since NEG collapsed while the drivers were still
+       taking their lines to VSS.
+     - serious
+     - Ordered sleep entry: PD takes both arms to ground at once and EN
+       and SLEEP follow six clocks later. The off arm's gate line stops
+       one N2 threshold below VSS and returns on its hold, so the lines
+       are judged 20 us after PD rises from each mode; a wake 1 us into
+       a sleep reaches READY in the other mode (design note 1.16).
+     - Project rows sleep_lines, sleep_sequence and rewake_up (sleep
+       bench, every corner).
+   * - 19
+     - The supply-ramp figures were judged from 250 ns after the ramp,
+       after the controller has cleared any random READY, and a macro
+       that never woke read 0.
+     - serious
+     - Judged from VDD at half its final value, against the supply of the
+       moment; ramp_low ends with READY high, arm A on and arm B at NEG,
+       ramp_high asleep. READY also needs RDY itself (design note 1.17).
+     - Project rows ramp_pd_high and ramp_pd_low (ss_cold, ff_hot).
+   * - 20
+     - input_p1db was read 6.9 ns into each level, against 30 to 150 ns
+       of bias settling, and printed the top of the sweep as its figure.
+     - serious
+     - P1DB_FIX
+     - Row input_p1db at every corner, read at settled bias.
+   * - 21
+     - The on shunt's cold end reached VSS through one 0.8 um met3
+       channel, 2.7 to 8.9 ohm that neither the extraction nor the wiring
+       estimate held.
+     - serious
+     - A 16.8 um met4 and met5 strap at each shunt stack's cold end with
+       its own pin; the wiring estimate holds each shunt path per corner
+       (doc/notes/gastack_core.rst).
+     - Rows isolation (35.16 dB at ss_hot) and insertion_loss;
+       signoff/core.toml.
+   * - 22
+     - regulation_depth was read from 1.0 us, after the wake burst's
+       overshoot at ff_hot.
+     - minor
+     - Read from PD release.
+     - Project row regulation_depth at every corner.
+   * - 23
+     - The device-voltage rows carried no attempt records, the drv bench
+       drove the driver with ideal 0.2 ns edges, and no row judged the
+       devices that span the VDD and NEG domains (1.010 to 1.013 VDD on
+       N2).
+     - serious
+     - The drv and pump benches are driven through the controller's kit
+       buf_1 cells. A row on the spanning devices; it is out of reach as
+       written, because N2 and P2 hold exactly VDD in the on state
+       (design note 1.18). Each of the five device-voltage rows carries
+       three attempt records.
+     - Project rows crossing_voltage, device_voltage,
+       device_voltage_typical, driver_device_voltage and
+       pump_device_voltage, pending with their best figures.
+   * - 24
+     - The drv bench loaded a series gate with 0.7 pF against 0.8 to
+       0.94 pF from the kit's oxide.
+     - minor
+     - The drv bench drives arm A of the extracted switch. driver_settle
+       then reads 154.7 to 250.5 ns against 170 ns, set by the core's
+       inner nodes, and is out of reach for this core; the six settling
+       clocks at each corner's clock still last longer
+       (doc/notes/gastack_drv.rst, section 5).
+     - Project row driver_settle, pending with three attempts.
+   * - 25
+     - The wake deck did not check READY, RDY and NEG at its end, and the
+       oscillator's dead_min kept a passing default when no edge was
+       found.
+     - minor
+     - Added to the wake deck's sequence figure; a missing edge makes
+       dead_min fail.
+     - Project rows wake_sequence and dead_time_least.
+

@@ -299,8 +299,15 @@ below:
 
 | Command | Does |
 |---|---|
-| `make` | maps the controller, draws and extracts the core, and simulates the whole macro at typical (bench system) |
+| `make` | maps the controller, draws and extracts the core, runs the system bench at typical (1.8 V, and 1.98 V for its device row) and the rf bench at typical, and prints their headline figures and rows |
 | `make check` | the test command of CI: builds everything, runs the unit tests, runs `signoff run` whole on signoff/core.toml and signoff/gastack.toml, and prints `signoff/pending` and the processor time |
+
+`make` prints the system bench's loss, wake-up time and deepest NEG, the rf
+bench's insertion loss and isolation, and each row that the two benches
+feed. A missed row is named with its reason from `signoff/pending`. `make`
+exits non-zero only when a run fails or a missed row is not in
+`signoff/pending`, so a completed run with the open rows listed there ends
+with exit status 0. MAKE_TIME
 
 The project needs ngspice 45 with its Icarus co-simulation library, Icarus
 Verilog, Yosys, Magic, Netgen, KLayout, Python 3 with NumPy, the SKY130 kit
@@ -316,5 +323,13 @@ yet met and every part not yet built.
 ## 6 Operating rules
 
 PD must be driven, and held high while the supply ramps. TX may be driven
-only while READY is high. READY falls at once when TXEN changes and rises
-again once the new path has settled.
+only while READY is high. READY falls at once when TXEN changes or the
+negative rail is lost, and rises again once the new path has settled.
+
+When PD rises, READY falls and both arms go to the ground state at once,
+while the pump's reservoir still holds NEG. Six clocks later the
+oscillator stops and the sleep clamp takes NEG to VSS. The gate line of
+the arm that was off is left about 0.4 V below VSS and returns through its
+hold: every gate and body line is within 0.1 V of VSS 20 us after PD rises.
+PD may be released at any time, and a wake begun before the lines have
+settled reaches READY in the mode that TXEN then selects.
