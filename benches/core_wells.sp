@@ -8,9 +8,10 @@ gastack core well junctions against the kit's diodes
 * vdd is set by signoff for each corner and supply. deep selects the
 * p-wells' reverse bias: VDD (on, body at VSS) or 1.84 VDD (off, body at
 * NEG = -0.84 VDD, the deepest regulated level). The deep n-wells sit at
-* VDD in every mode.
-.param deep = 0
-.param body = {-0.84*vdd*deep}
+* VDD in every mode, and at -0.6 V for the forward check.
+.param deep      = 0
+.param body      = {-0.84*vdd*deep}
+.param dnw_level = {vdd}
 .param drive_well = 1
 .param drive_series_dnw = 0
 .param drive_shunt_dnw = 0
@@ -59,30 +60,30 @@ Vtxser_b2  txser_b2  0 dc {body}
 Vtxser_b3  txser_b3  0 dc {body} ac {drive_well}
 Vtxser_b4  txser_b4  0 dc {body}
 Vtxser_b5  txser_b5  0 dc {body}
-Vtxser_dnw txser_dnw 0 dc {vdd} ac {drive_series_dnw}
+Vtxser_dnw txser_dnw 0 dc {dnw_level} ac {drive_series_dnw}
 Vrxsh_b1   rxsh_b1   0 dc {body}
 Vrxsh_b2   rxsh_b2   0 dc {body}
 Vrxsh_b3   rxsh_b3   0 dc {body}
 Vrxsh_b4   rxsh_b4   0 dc {body}
 Vrxsh_b5   rxsh_b5   0 dc {body}
-Vrxsh_dnw  rxsh_dnw  0 dc {vdd}
+Vrxsh_dnw  rxsh_dnw  0 dc {dnw_level}
 Vrxser_b1  rxser_b1  0 dc {body}
 Vrxser_b2  rxser_b2  0 dc {body}
 Vrxser_b3  rxser_b3  0 dc {body}
 Vrxser_b4  rxser_b4  0 dc {body}
 Vrxser_b5  rxser_b5  0 dc {body}
-Vrxser_dnw rxser_dnw 0 dc {vdd}
+Vrxser_dnw rxser_dnw 0 dc {dnw_level}
 Vtxsh_b1   txsh_b1   0 dc {body}
 Vtxsh_b2   txsh_b2   0 dc {body}
 Vtxsh_b3   txsh_b3   0 dc {body} ac {drive_well}
 Vtxsh_b4   txsh_b4   0 dc {body}
 Vtxsh_b5   txsh_b5   0 dc {body}
-Vtxsh_dnw  txsh_dnw  0 dc {vdd} ac {drive_shunt_dnw}
+Vtxsh_dnw  txsh_dnw  0 dc {dnw_level} ac {drive_shunt_dnw}
 
 Vref_ser_b  ref_ser_b  0 dc {body} ac {drive_well}
-Vref_ser_n  ref_ser_n  0 dc {vdd}
+Vref_ser_n  ref_ser_n  0 dc {dnw_level}
 Vref_sh_b   ref_sh_b   0 dc {body} ac {drive_well}
-Vref_sh_n   ref_sh_n   0 dc {vdd}
+Vref_sh_n   ref_sh_n   0 dc {dnw_level}
 Vref_sdnw   ref_sdnw   0 dc {vdd} ac {drive_series_dnw}
 Vref_hdnw   ref_hdnw   0 dc {vdd} ac {drive_shunt_dnw}
 
@@ -123,20 +124,33 @@ ac lin 1 1e5 1e5
 let dnw_sh    = farads*abs(imag(i(vvss)))
 let dnw_sh_k  = farads*abs(imag(i(vref_hdnw)))
 
+* Forward current of the middle p-wells at 0.6 V, bodies at VSS. The
+* kit's diode is read on its cathode, away from its series resistance.
+alterparam drive_shunt_dnw = 0
+alterparam dnw_level = -0.6
+reset
+op
+let err_fwd_ser = 100*abs(-i(vtxser_b3)/i(vref_ser_n) - 1)
+let err_fwd_sh  = 100*abs(-i(vtxsh_b3)/i(vref_sh_n) - 1)
+let forward_error_pct = (err_fwd_ser + err_fwd_sh + abs(err_fwd_ser - err_fwd_sh))/2
+print i(vtxser_b3) i(vref_ser_n) i(vtxsh_b3) i(vref_sh_n)
+
 * Worst error in percent
 let err_on_ser  = 100*abs(ac1.on_ser/ac1.on_ser_k - 1)
 let err_on_sh   = 100*abs(ac1.on_sh/ac1.on_sh_k - 1)
 let err_off_ser = 100*abs(ac2.off_ser/ac2.off_ser_k - 1)
 let err_off_sh  = 100*abs(ac2.off_sh/ac2.off_sh_k - 1)
 let err_dnw_ser = 100*abs(ac3.dnw_ser/ac3.dnw_ser_k - 1)
-let err_dnw_sh  = 100*abs(dnw_sh/dnw_sh_k - 1)
+let err_dnw_sh  = 100*abs(ac4.dnw_sh/ac4.dnw_sh_k - 1)
 let worst_on  = (err_on_ser + err_on_sh + abs(err_on_ser - err_on_sh))/2
 let worst_off = (err_off_ser + err_off_sh + abs(err_off_ser - err_off_sh))/2
 let worst_dnw = (err_dnw_ser + err_dnw_sh + abs(err_dnw_ser - err_dnw_sh))/2
 let worst_pw  = (worst_on + worst_off + abs(worst_on - worst_off))/2
 let match_error_pct = (worst_pw + worst_dnw + abs(worst_pw - worst_dnw))/2
 print err_on_ser err_on_sh err_off_ser err_off_sh err_dnw_ser err_dnw_sh
+print err_fwd_ser err_fwd_sh
 print match_error_pct
+print forward_error_pct
 .endc
 
 .end

@@ -413,6 +413,63 @@ Script errors passing unnoticed. Magic exits with status 0 when its script
 stops on an error. ``make layout`` removes the outputs first and checks
 that each was written.
 
+Tone runs stopped at well-junction turn-on, and P1dB was read as a bound.
+The p1db bench read each level 6.9 ns into its tone, while the deep
+n-wells settle over 66 to 129 ns, and it printed the top of its sweep
+(+24 dBm) where the gain had not fallen by 1 dB. Longer tones stopped
+with a time step too small once a p-well junction reached 0.27 V forward.
+ngspice takes the sidewall charge above FCS times PHP with the bottom
+junction's F1 term, so the charge of a pw2dn diode steps there by 39 mV
+times its zero-bias sidewall capacitance: 7 fC for the wrapper's series
+p-well diode, which carried the whole well on its perimeter. A lone pw2dn
+driven at 2.45 GHz through 200 ohm stopped at 0.267 V forward both at the
+wrapper's size and at the drawn area and perimeter, and ran on with the
+capacitance on its area term. The perimeter-only diode also conducted
+0.48 of the kit's forward current (4.67 against 9.80 uA at 0.6 V, tt,
+wells bench) and turned to high injection at 21 mA.
+
+The p-well diodes of gastack_junctions are now the kit's pw2dn card at the
+drawn area and perimeter, without its series resistance and with its
+sidewall capacitance carried on the bottom term, raised by 1.29 (series)
+and 1.36 (shunt). The deep n-well diodes carry no perimeter (areas 5908
+and 3175 um2). The wells bench of signoff/core.toml (extracted layout)
+gave 2.08% at worst, at ss_cold on a deep n-well, against 3.49% before,
+and a forward current at 0.6 V equal to the kit's at every corner
+(forward_error_pct, 52% before). The sizes in section 5, the P1dB
+figures of sections 7 and 11 and the two notes above on the stall and on
+ss_cold describe the former wrapper and bench.
+
+The p1db bench now runs one transient through a staircase of levels:
+0 dBm, then +28 dBm and up in 2 dB steps until the gain has fallen by
+1 dB, interpolated between the last two levels. Each level is held five
+times the slowest deep n-well's time constant, which the bench works out
+at its corner from the wells' response at 100 kHz, and the gain is read
+over its last 16 cycles. A level that stops short of its end fails the
+bench, and a sweep without a 1 dB point prints only p1db_above_dbm. With
+the former wrapper the bench stopped 21 ns into the +28 dBm level, at
+the TX shunt stack's hot-end p-well diode, and gave no figure. The runs
+of ``signoff sim signoff/gastack.toml p1db`` (extracted core) are given
+in the following table.
+
+========== ========= ======== ================== =========
+Corner     Well tau  Hold     Levels             P1dB
+========== ========= ======== ================== =========
+tt         92 ns     460 ns   0, 28, 30, 32 dBm  31.22 dBm
+ss_hot     129 ns    645 ns   0, 28, 30, 32 dBm  30.44 dBm
+ss_cold    117 ns    585 ns   0, 28, 30 dBm      29.57 dBm
+ff_hot     66 ns     329 ns   0, 28 to 34 dBm    32.39 dBm
+========== ========= ======== ================== =========
+
+The inner nodes of the off RX series stack settle on their 100 kohm
+drain-source chain with 187 ns at tt, slower than the deep n-wells. A
+run at tt that held each level 935 ns read 31.225 dBm, the adopted
+run's figure within 0.001 dB. A tighter run at tt, with levels 1 dB
+apart held 935 ns, a time step of a fortieth of a cycle and reltol 1e-4,
+read 31.28 dBm in 2,043 s of processor time, against 31.22 dBm in 244 s.
+Interpolated between its own +30 and +32 dBm levels it reads 31.19 dBm,
+so the 2 dB steps read 0.09 dB low and the coarser time step 0.04 dB
+high.
+
 11 Notes
 ========
 
