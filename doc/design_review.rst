@@ -266,7 +266,13 @@ what covers them are listed in the following table.
      - input_p1db was read 6.9 ns into each level, against 30 to 150 ns
        of bias settling, and printed the top of the sweep as its figure.
      - serious
-     - P1DB_FIX
+     - Each level is held five time constants of the slowest deep n-well,
+       worked out at each corner, and the sweep runs until the gain has
+       fallen by 1 dB; a level that stops fails. The stall at junction
+       turn-on was ngspice's step in a diode's sidewall charge, so the
+       p-well junctions carry the kit's card with its capacitance on the
+       area term and conduct as the kit's do (doc/notes/gastack_core.rst,
+       section 10).
      - Row input_p1db at every corner, read at settled bias.
    * - 21
      - The on shunt's cold end reached VSS through one 0.8 um met3

@@ -21,8 +21,8 @@ current of tens of uA, which ngspice solves as if it were real. The
 junctions in the driver, level shifter and pump were written with an
 area of 0.001 um2 and the area's capacitance carried on the perimeter
 (P + 1.02 A for pw2dn), which left under 1 nA of error. Since note 1.10
-every p-well junction, including the core's in the wrapper
-gastack_switch, uses 1e-5 um2. With this change the pump meets its no-load
+every p-well junction of the bias blocks uses 1e-5 um2, and the core's
+do without the series resistance (note 1.10). With this change the pump meets its no-load
 level at tt, ss_cold and ff_hot, and NEG returns to VSS in sleep.
 
 1.2 Controller flops misfiring in the whole macro
@@ -162,7 +162,12 @@ sample's deck. Five of the other nine samples kept their wake time within
 carried the rounding error of note 1.1, which was 28 nA on a body line
 held at -1 V. Hold resistors from the lines to VSS, which the drivers now
 carry for the sleep state, also let sample 3 wake (1.72 us), but they
-leave that error in place, so both changes are kept.
+leave that error in place, so both changes are kept. The core's p-well
+junctions have since become the kit's pw2dn card without its series
+resistance, with the capacitance on the area term, so that they also
+conduct as the kit's do when a tone drives them forward
+(gastack_core.rst, section 10); the drivers, shifters and pump keep their
+perimeter-only diodes.
 
 1.11 Device voltage at logic edges (out of reach as written)
 ------------------------------------------------------------

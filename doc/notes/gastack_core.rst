@@ -196,17 +196,19 @@ least half of Magic's capacitance (it keeps 3,314 fF).
 
 The wrapper's diode sizes follow from the drawn wells and are given in the
 following table. The kit diode is the pw2dn or ps2dn at the drawn area and
-perimeter, and the wrapper's size is the one that matches it best over the
-four corners.
+perimeter. The p-well diodes are the kit's pw2dn card at the drawn area and
+perimeter with their capacitance carried on the area term, scaled to match
+the kit's diode over the four corners (section 10), and the deep n-well
+diodes are the kit's ps2dn with the perimeter carried on the area.
 
-================= ================== ============ ===========================
-Well              Drawn area, perim  Kit diode    Wrapper diode
-================= ================== ============ ===========================
-Series p-well     422.08 um2, 116.9  pw2dn        area 0.1, perim 475.5
-Shunt p-well      152.51 um2, 53.3   pw2dn        area 0.1, perim 181
-Series deep n-well 2726.8 um2, 208.9 ps2dn        area 5879, perim 1
-Shunt deep n-well 1094.7 um2, 145.3  ps2dn        area 3162.5, perim 1
-================= ================== ============ ===========================
+=================== ================== ========== ==================================
+Well                Drawn area, perim  Kit diode  Wrapper diode
+=================== ================== ========== ==================================
+Series p-well       422.08 um2, 116.9  pw2dn      pw2dn card, area term times 1.29
+Shunt p-well        152.51 um2, 53.3   pw2dn      pw2dn card, area term times 1.36
+Series deep n-well  2726.8 um2, 208.9  ps2dn      ps2dn, area 5908, no perimeter
+Shunt deep n-well   1094.7 um2, 145.3  ps2dn      ps2dn, area 3175, no perimeter
+=================== ================== ========== ==================================
 
 The wells bench (benches/core_wells.sp) holds every port of the extracted
 core and of the wrapper's junctions with a source, drives the middle
@@ -215,9 +217,12 @@ current into their deep n-wells, then drives each deep n-well and reads
 the current into VSS and the two strap pins, beside the kit diodes for the
 same wells. A p-well is checked at VDD of reverse bias (an on stack, body
 at VSS) and at 1.84 VDD (an off stack, body at NEG = -0.84 VDD); a deep
-n-well sits at VDD in every mode. Across the four corners this spans 1.62 to 3.64 V. The errors of the
-sign-off run of signoff/core.toml, extracted layout, are given in the
-following table (row well_junctions, at most 5%).
+n-well sits at VDD in every mode. Across the four corners this spans 1.62
+to 3.64 V. The errors of the former wrapper (perimeter-only p-well diodes)
+in the sign-off run of signoff/core.toml, extracted layout, are given in
+the following table (row well_junctions, at most 5%). The present wrapper
+reads 2.08% at worst, on a deep n-well at ss_cold, and the p-wells within
+1.23% (section 10).
 
 ========== ======== ======== ========= ========= ========= ========
 Corner     Series   Shunt    Series    Shunt     Series    Shunt
