@@ -41,7 +41,10 @@ Crx   rx  0 150f
 
 Xdut  tx rx ant ga ba gb bb vdd_core 0 gastack_switch
 
-.option klu
+* Sparse, not KLU: KLU's operating point at ss_hot failed Newton, gmin and
+* source stepping and fell back to a transient, whose bias gave the deep
+* n-wells a tenth of their time constant and the levels too short a hold.
+.option sparse
 .csparam freq = {freq}
 
 .control

@@ -467,3 +467,131 @@ output stage (G's high level below VDD, or N and GN above VSS, by more
 than the feed-through), which the rails of the driver do not give, so the
 row stays in signoff/pending with these three records, as the other
 device-voltage rows do (note 1.11).
+
+1.19 Solver and tolerance of the whole-macro decks
+--------------------------------------------------
+
+The first cut's sign-off summed to about 9.5 hours of runs on a loaded
+machine. The runs below compare each setting that brought it down (README,
+section 4) with a tighter run of the same sequence, the system deck at tt
+and 1.98 V, which holds the sequences of notes 1.2 (wake and TX) and 1.9
+(RX back to TX), on the circuits of that time (the controller before the
+ordered sleep entry of note 1.16).
+
+The comparison runs are given in the following table (``signoff sim
+signoff/gastack.toml system --corner tt --at vdd=1.98`` on copies of the
+project whose system deck differed only as stated).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Controller
+     - Solver and options
+     - Loss
+     - Wake
+     - Deepest NEG
+     - Sequence
+     - Seconds
+   * - adopted
+     - Icarus
+     - KLU, trtol 1
+     - 1.1546 dB
+     - 0.9085 us
+     - 0.8221 VDD
+     - right
+     - 500
+   * - Sparse
+     - Icarus
+     - Sparse, trtol 1
+     - 1.1546 dB
+     - 0.9085 us
+     - 0.8215 VDD
+     - right
+     - 653
+   * - Gear
+     - Icarus
+     - KLU, trtol 1, Gear
+     - 1.1502 dB
+     - 0.9104 us
+     - 0.8232 VDD
+     - right
+     - 637
+   * - KLU on kit cells
+     - kit cells
+     - KLU, trtol 1
+     - 1.1537 dB
+     - 1.5437 us
+     - 0.8191 VDD
+     - READY low after the return to TX
+     - 1,202
+   * - KLU on kit cells, Gear
+     - kit cells
+     - KLU, trtol 1, Gear
+     - 1.1483 dB
+     - 1.1824 us
+     - 0.8203 VDD
+     - READY low after the return to TX
+     - 1,272
+   * - KLU on kit cells, 1 fC
+     - kit cells
+     - KLU, trtol 1, chgtol 1 fC
+     - 1.1393 dB
+     - 0.9050 us
+     - 0.8224 VDD
+     - right
+     - 1,431
+   * - KLU on kit cells, 0.1 fC
+     - kit cells
+     - KLU, trtol 1, chgtol 0.1 fC
+     - 1.1066 dB
+     - 0.9045 us
+     - 0.8224 VDD
+     - right
+     - 2,055
+   * - reference
+     - kit cells
+     - Sparse, trtol 1, chgtol 0.1 fC, reltol 1e-4
+     - 1.0846 dB
+     - 0.9043 us
+     - 0.8224 VDD
+     - right
+     - 6,620
+
+
+KLU against Sparse with the same controller left the loss, the wake time
+and the sequence unchanged and moved the deepest NEG by 0.0006 VDD, as the
+bang-bang regulation is sensitive to the step sequence. KLU with the
+controller as kit cells misfired its flops (READY late and lost) at the
+default charge tolerance, and so did Gear integration with KLU; at 1 fC
+it gave the reference run's wake time within 0.7 ns, its deepest NEG and
+its sequence, so the decks that hold the kit cells run at 1 fC with KLU.
+Gear integration damped the
+tone by 0.004 dB and was not adopted. These comparison runs went 9 or 10 at
+a time on 8 cores, so their seconds are about 1.2 times their processor
+time.
+
+The reference run holds the controller as kit cells on Sparse with a
+relative tolerance ten times tighter than the default and a 0.1 fC charge
+tolerance. It was run alone, by ngspice directly on the run folder of
+``signoff sim`` with signoff's start-up file, because it outlasts signoff's
+30-minute time-out: 116,864 time points and 6,620 s of processor time.
+Against it, the adopted run gives the same sequence, a wake time 4.2 ns
+longer and a deepest NEG 0.0003 VDD shallower, and reads the loss
+0.070 dB higher (1.1546 against 1.0846 dB). Sparse and KLU read the same
+loss, and the controller as kit cells moved it by 0.0009 dB, so the
+0.070 dB comes from the default tolerances' resolution of the 2.45 GHz
+tone. It errs towards more loss, so function and function_typical are
+judged on the pessimistic side; insertion_loss and isolation come from AC
+benches and are not affected.
+
+Two ``make check`` runs of one commit once read active_current 33.9 and
+37.2 uA: Magic wrote the extracted core's capacitors in a different order
+each time, and in one order two of the controller's flops flipped between
+clocks in the current deck (design note 1.14). The extraction is now
+written in a fixed order, and the current deck's sequence figure fails when
+READY does not rise at the ninth or tenth clock after RDY. The current deck
+and both supply-ramp decks now run at a 1 fC charge tolerance with KLU,
+proven against the system deck's reference run above and against the
+current deck's own (Sparse, 0.1 fC, reltol 1e-4: READY at 1.2334 us and
+32.685 uA, against 1.2342 us and 32.708 uA), as design note 1.15 gives.

@@ -543,6 +543,16 @@ Interpolated between its own +30 and +32 dBm levels it reads 31.19 dBm,
 so the 2 dB steps read 0.09 dB low and the coarser time step 0.04 dB
 high.
 
+The bench first ran on KLU, which saved about 15%. In the clean-clone
+check KLU's operating point at ss_hot failed Newton, gmin and source
+stepping, and ngspice fell back to a transient operating point, from
+which the deep n-wells' response gave 10 ns in place of 129 ns, so each
+level was held 51 ns and P1dB read 30.65 dBm. The bench now uses Sparse,
+whose operating point converges at once at every corner; the four
+corners then read 31.22, 30.44, 29.56 and 32.39 dBm in 249, 350, 238 and
+216 s of processor time (tt, ss_hot, ss_cold, ff_hot, `signoff sim
+signoff/gastack.toml p1db --corner C`).
+
 11 Notes
 ========
 
