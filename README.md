@@ -51,11 +51,10 @@ The cells are listed in the following table.
 
 The figures below come from one `make check` on 2026-12-22, run by
 `.ci/run` on a clean clone with an empty HOME, on the circuits of the
-commit that adds this table, which ran `signoff run signoff/core.toml`
-(SIGNOFF PASS) and `signoff run signoff/gastack.toml` (SIGNOFF OPEN, with
-only the items of `signoff/pending` failing). The input_p1db figures come
-from runs of the p1db bench made after that check, once its solver was
-changed (section 2.1). The switch core is simulated from its extracted
+commit before the one that adds this text, which ran `signoff run
+signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/gastack.toml`
+(SIGNOFF OPEN, with only the items of `signoff/pending` failing).
+The switch core is simulated from its extracted
 layout (the project's own extraction, with the kit's well junctions and
 the RF wiring estimate added by gastack_switch), and every other block
 from its schematic. The wake, system, sleep and spur decks run the mapped
@@ -120,11 +119,12 @@ following table as compression against the gain at 0 dBm.
 | ss_cold | 585 ns | 0.457 dB | 1.152 dB | | | 29.56 dBm | 238 |
 | ff_hot | 329 ns | 0.122 dB | 0.383 dB | 0.824 dB | 1.727 dB | 32.39 dBm | 216 |
 
-In the clean-clone check the bench ran on KLU, whose operating point at
-ss_hot fell back to a transient one and gave the deep n-wells a tenth of
-their time constant, so that corner read 30.65 dBm from holds of 51 ns.
-The bench now uses Sparse, which converges at once at every corner; the
-table is from those runs.
+An earlier check ran the bench on KLU, whose operating point at ss_hot
+fell back to a transient one and gave the deep n-wells a tenth of their
+time constant, so that corner read 30.65 dBm from holds of 51 ns. The
+bench now uses Sparse, which converges at once at every corner. The
+table's seconds are from separate runs of each corner; in the check the
+four took 931 s.
 
 clock_spur is taken with an ideal supply and ground, so it holds no
 coupling through supply or substrate impedance. The spur deck runs from
@@ -220,35 +220,36 @@ sleep current at the hot crossing is the leakage noted in section 2.
 ## 4 Simulation cost
 
 `.ci/run` of a clean clone with an empty HOME (`make check`) on this
-machine took 12.4 minutes of wall time on 8 cores and 77 minutes of
+machine took 10.3 minutes of wall time on 8 cores and 69 minutes of
 processor time, against aims of 30 minutes on 8 cores and of 3.5 hours of
-processor time, so that CI ends within 120 minutes on 2 cores. The
-longest runs are the sleep deck's, about 250 s each, and the whole-macro
-stage of `signoff run` took 691 s. Earlier checks of the same project ran
-25 to 45 % slower from one check to the next on a loaded machine. The
-recorded runs of the check are given in the following table, with each
-run's time from its deck's creation to its last log, which equals its
-processor time while no more runs than cores are going. The p1db line is
-from its four runs on Sparse after the check (section 2.1).
+processor time, so that CI ends within 120 minutes on 2 cores. The whole
+sign-off stage of signoff/gastack.toml took 570 s, and the longest runs
+are the p1db bench at ss_hot and the sleep deck, about 300 and 200 s
+each. A check of the commit before, with the p1db bench on KLU, took
+12.4 minutes and 77 minutes of processor time, and earlier checks of the
+project ran 25 to 45 % slower from one check to the next on a loaded
+machine. The recorded runs of the check are given in the following table,
+with each run's time from its deck's creation to its last log, which
+equals its processor time while no more runs than cores are going.
 
 | Bench | Runs | Simulated | Options | Controller | Seconds |
 |---|---|---|---|---|---|
-| sleep | 4 corners | 47 us, 40 us of it asleep | trtol 1, KLU, itl1 500 | Icarus | 989 |
-| system | 4 corners and tt at 1.98 V | 5.6 us | trtol 1, KLU, itl1 500 | Icarus | 575 |
-| wake | 4 corners and 10 samples | 0.7 to 1.7 us | trtol 1, KLU, itl1 500 | Icarus | 437 |
-| spur | tt | 3.5 us | trtol 1, KLU, itl1 500 | Icarus | 72 |
-| current | tt | 3.7 us | trtol 1, chgtol 1 fC, KLU | kit cells | 523 |
-| ramp_high | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 134 |
-| ramp_low | ss_cold, ff_hot | to 50 ns after READY, 2.6 to 3.3 us | trtol 1, chgtol 1 fC, KLU | kit cells | 595 |
-| p1db | 4 corners | 3 to 5 levels of 0.33 to 0.65 us | Sparse | | 1,053 |
-| osc | 4 corners | 3.8 us | | | 184 |
-| det | 4 corners and 30 samples | 25 us | | | 160 |
-| ready | 4 corners and 10 samples | 18 us and AC | | | 62 |
-| drv | 4 corners | 6.75 us, extracted switch | Gear, reltol 1e-4 | | 68 |
-| shift, pump | 4 corners each | 2.2 to 6.5 us | Gear | | 78 |
-| harmonics, stress, rf | tt, 4 corners, 4 corners | ns and AC | | | 42 |
+| sleep | 4 corners | 47 us, 40 us of it asleep | trtol 1, KLU, itl1 500 | Icarus | 802 |
+| system | 4 corners and tt at 1.98 V | 5.6 us | trtol 1, KLU, itl1 500 | Icarus | 479 |
+| wake | 4 corners and 10 samples | 0.7 to 1.7 us | trtol 1, KLU, itl1 500 | Icarus | 374 |
+| spur | tt | 3.5 us | trtol 1, KLU, itl1 500 | Icarus | 63 |
+| current | tt | 3.7 us | trtol 1, chgtol 1 fC, KLU | kit cells | 370 |
+| ramp_high | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 108 |
+| ramp_low | ss_cold, ff_hot | to 50 ns after READY, 1.5 to 2.6 us | trtol 1, chgtol 1 fC, KLU | kit cells | 388 |
+| p1db | 4 corners | 3 to 5 levels of 0.33 to 0.65 us | Sparse | | 931 |
+| osc | 4 corners | 3.8 us | | | 164 |
+| det | 4 corners and 30 samples | 25 us | | | 151 |
+| ready | 4 corners and 10 samples | 18 us and AC | | | 55 |
+| drv | 4 corners | 6.75 us, extracted switch | Gear, reltol 1e-4 | | 63 |
+| shift, pump | 4 corners each | 2.2 to 6.5 us | Gear | | 71 |
+| harmonics, stress, rf | tt, 4 corners, 4 corners | ns and AC | | | 37 |
 | signoff/core.toml | DRC, LVS, extraction, 2 benches at 4 corners, 1 fault | | | | about 60 |
-| Total | | | | | 4,970 (1.4 hours) |
+| Total | | | | | 4,115 (1.1 hours) |
 
 The settings that keep the whole-macro decks within the budget are the
 following. The runs that compare each with a tighter run of the same
