@@ -283,7 +283,7 @@ bench's insertion loss and isolation, and each row that the two benches
 feed. A missed row is named with its reason from `signoff/pending`. `make`
 exits non-zero only when a run fails or a missed row is not in
 `signoff/pending`, so a completed run with the open rows listed there ends
-with exit status 0. On this machine it takes about 3 minutes of wall time
+with exit status 0. On this machine it takes about 2 minutes of wall time
 and 6 minutes of processor time after the build.
 
 The project needs ngspice 45 with its Icarus co-simulation library, Icarus
