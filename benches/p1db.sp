@@ -204,8 +204,6 @@ while nlevel < maxlevel
     let points_limit = budget
     stop when time > $&t_pause
     stop after $&points_limit
-    * The first pause may repeat the operating point's note on the
-    * iteration limit, which gmin stepping has already passed.
     tran 1p $&tstop 0 $&tmax
     set tone_plot = $curplot
   else

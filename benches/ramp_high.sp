@@ -29,7 +29,9 @@ vpd pd_s 0 pwl(0 0 {t_ramp} {vdd})
 * ==================================================================
 * From the moment VDD passes half its final value, both gate lines at
 * ground, NEG at VSS and READY low, each against the supply of the moment;
-* at the end, asleep with SLEEP high. The body lines are not judged: the
+* at the end, asleep with SLEEP high. A controller that lost PD's reset of
+* its arms and READY, or a sleep register that does not flush, fails it.
+* The body lines are not judged: the
 * deep n-wells follow VDD through their 100 kohm, and the p-well junctions
 * lift the body lines by up to about 0.3 V as the supply ramps, whatever
 * the controller does (design note 1.17).

@@ -45,7 +45,8 @@ vtxen txen_s 0 pwl(0 {vdd} {t_quick + 0.5u} {vdd} {t_quick + 0.5u + t_edge} 0
 * Lines after each sleep entry
 * ==================================================================
 * Largest excursion of any gate or body line from VSS over the last
-* 0.2 us of each 20 us settle
+* 0.2 us of each 20 us settle. It fails when a line is still more than
+* 0.1 V off VSS there, as a weaker hold or a line left at NEG would be.
 .meas tran line_rx_v max par('max(max(abs(v(xdut.ga)), abs(v(xdut.ba))), max(abs(v(xdut.gb)), abs(v(xdut.bb))))') from={t_rx_off + t_settle - 0.2u} to={t_rx_off + t_settle}
 .meas tran line_tx_v max par('max(max(abs(v(xdut.ga)), abs(v(xdut.ba))), max(abs(v(xdut.gb)), abs(v(xdut.bb))))') from={t_tx_off + t_settle - 0.2u} to={t_tx_off + t_settle}
 .meas tran sleep_line_v param='max(line_rx_v, line_tx_v)'
@@ -57,6 +58,8 @@ vtxen txen_s 0 pwl(0 {vdd} {t_quick + 0.5u} {vdd} {t_quick + 0.5u + t_edge} 0
 * of NEG and NEG past the shallowest ready trip. After the wake into TX the
 * same with the arms swapped. While asleep, READY low and SLEEP high from
 * 1 us after each entry. Any other state is a misfire.
+* The quick wake is timed from PD's release to READY; a READY that never
+* rises fails the measure and voids the run.
 .meas tran rewake_at  when v(ready)='vdd/2' rise=1 from={t_rewake}
 .meas tran rewake_us  param='(rewake_at - t_rewake)*1e6'
 .meas tran ready_rx   find v(ready)    at={t_rx_off - 50n}

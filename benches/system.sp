@@ -31,7 +31,11 @@ vtxen txen_s 0 pwl(0 {vdd} {t_txen} {vdd} {t_txen + t_edge} 0 {t_back} 0 {t_back
 .include include/macro_ports.spice
 
 * A tight truncation error resolves the latches' edges and the tones
-* (design notes 1.2 and 1.3). Every node is kept for the device check.
+* (design notes 1.2 and 1.3). Every node is kept for the device check,
+* which benches/device_voltage.py runs over the whole run, sleep entry
+* included: dev_ratio and dev_cross_ratio fail where any bias-block device
+* pair, or any pair of a device spanning the VDD and NEG domains, passes
+* VDD at any time point.
 * The operating point of the sleeping macro needs more than ngspice's
 * 100 Newton iterations at the hot corners, and the fallback after a
 * failed one is a transient that can leave a latch unsettled.
@@ -66,7 +70,8 @@ quit
 .meas tran neg_peak    max v(xdut.neg) from={t_txen} to={t_rx}
 .meas tran droop_v     param='neg_peak - neg_change'
 
-* Deepest NEG from PD release, with the overshoot of each burst
+* Deepest NEG from PD release to sleep entry, with the overshoot of each
+* burst, the wake-up burst's included; past 0.84 VDD it fails
 .meas tran neg_deepest       min v(xdut.neg) from={t_pd} to={t_sleep}
 .meas tran neg_deepest_ratio param='-neg_deepest/vdd'
 

@@ -54,6 +54,7 @@ module gastack_ctrl (
         if (!PD) begin
             awake <= '1;
         end else begin
+            // ~PD is 0 here; a constant would need a tie cell
             awake <= {awake[SLEEP_CLOCKS-2:0], ~PD};
         end
     end

@@ -249,7 +249,7 @@ equals its processor time while no more runs than cores are going.
 | shift, pump | 4 corners each | 2.2 to 6.5 us | Gear | | 71 |
 | harmonics, stress, rf | tt, 4 corners, 4 corners | ns and AC | | | 37 |
 | signoff/core.toml | DRC, LVS, extraction, 2 benches at 4 corners, 1 fault | | | | about 60 |
-| Total | | | | | 4,115 (1.1 hours) |
+| Total | | | | | 4,115 (1.1 CPU hours, against the 3.5-hour aim) |
 
 The settings that keep the whole-macro decks within the budget are the
 following. The runs that compare each with a tighter run of the same
