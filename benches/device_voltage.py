@@ -24,6 +24,9 @@ import sys
 
 import numpy
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.raw import InputError, read_raw  # noqa: E402
+
 BLOCKS = ("gastack_drv", "gastack_shift", "gastack_pump")
 DOMAIN = 0.25
 GROUND = {"0", "gnd", "vss!"}
@@ -34,10 +37,6 @@ TERMINALS = {
     "diode": ("a", "c"),
     "mim": ("c0", "c1"),
 }
-
-
-class InputError(Exception):
-    pass
 
 
 def kind_of(model):
@@ -133,34 +132,6 @@ def devices(subcircuits, top, blocks=BLOCKS):
     if not found:
         raise InputError(f"no device found under {', '.join(blocks)}")
     return found
-
-
-def read_raw(path):
-    """{name: values} of an ngspice binary raw file with one real plot."""
-    if not os.path.isfile(path):
-        raise InputError(f"no raw file at {path}")
-    with open(path, "rb") as stream:
-        data = stream.read()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise InputError(f"{path} is not a binary raw file")
-    header = data[:marker].decode(errors="replace")
-    try:
-        count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
-        points = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
-    except TypeError:
-        raise InputError(f"{path} has no variable or point count") from None
-    if "complex" in re.search(r"Flags:(.*)", header)[1]:
-        raise InputError(f"{path} holds a complex plot")
-    listed = header.split("Variables:", 1)[1].strip("\n").split("\n")
-    names = [match[1] for match in (re.fullmatch(r"\s*\d+\s+(\S+)\s+\S+.*", line) for line in listed) if match]
-    if len(names) != count:
-        raise InputError(f"{path} lists {len(names)} variables of {count}")
-    body = data[marker + len(b"Binary:\n"):]
-    if len(body) < 8 * count * points:
-        raise InputError(f"{path} is cut off")
-    values = numpy.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
-    return {re.sub(r"^v\((.*)\)$", r"\1", name.lower()): values[:, index] for index, name in enumerate(names)}
 
 
 def worst(found, waves):

@@ -22,8 +22,8 @@ import sys
 
 import numpy
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from device_voltage import InputError, read_raw  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model.raw import InputError, read_raw  # noqa: E402
 
 TOP_HZ = 1e9
 GAP_CLOCKS = 3
