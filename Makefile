@@ -9,7 +9,7 @@ CTRL      := build/logic/gastack_ctrl
 CORE      := build/layout/gastack_core
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic layout test check
+.PHONY: all logic layout test check model-runs wideband ripple
 
 # Whole macro and core at typical, with their figures and open rows. A
 # row missed but held in signoff/pending does not fail the build; a failed
@@ -51,6 +51,28 @@ $(CORE)_pex.spice: layout/gastack_core.tcl layout/gastack_core_pex.py cells/gast
 # Unit tests of the project's own measurement code
 test:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+# Model records: the model bench at every corner, then the model's sweeps
+# and ripple from each corner's parameters. signoff sim exits 1 on a missed
+# row as well as on a failed run, so each record judges a run by the
+# parameters and figures it left, and records a failed one.
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot
+
+model-runs: layout
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	    rm -rf build/model/$$corner; \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out build/model/$$corner \
+	        < /dev/null > build/model/$$corner.log 2>&1 || true; \
+	done
+
+wideband: model-runs
+	python3 tools/model_wideband.py build/model doc/results
+
+ripple: model-runs logic
+	rm -rf build/model/spur
+	signoff sim $(CONFIG) spur --corner tt --samples 0 --out build/model/spur < /dev/null > build/model/spur.log 2>&1 || true
+	python3 tools/model_ripple.py build/model doc/results
 
 # Sign-off, as CI runs it: every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
