@@ -140,6 +140,11 @@ def main(out, results):
                   "signoff/gastack.toml spur --corner tt --samples 0 --out build/model/spur``) and",
                   "the model at the bench's clock are given in the following table.", ""]
         lines += table(beside, (20, 28, 30)) + [""]
+        lines += [f"The model's line is {found['spur_dbm'] - bench['spur_dbm']:.1f} dB above the bench's. "
+                  "The model takes the ideal",
+                  "pump's no-load level, VDD below VSS, which the pump bench puts 3.6 to 5.5 %",
+                  "shallower over the corners (doc/notes/gastack_pump.rst), so the model's step is",
+                  "the larger.", ""]
     if failed:
         lines += ["4 Failed runs", "-------------", "", "These runs gave no figures:", ""]
         lines += [f"- {name}: {why}" for name, why in failed] + [""]

@@ -106,9 +106,10 @@ def main(out, results):
     lines += table(agreement, (7, 9, 11, 10)) + [""]
     lines += ["2 Sweeps", "--------", "",
               "TX mode runs TX to ANT (isolation TX to RX), RX mode ANT to RX (isolation ANT",
-              "to TX). Return loss is at the driven port and at the far port of the path, all",
-              f"in dB. The full sweeps, {START_HZ / 1e9:g} to {STOP_HZ / 1e9:g} GHz in "
-              f"{STEP_HZ / 1e6:g} MHz steps, are in wideband_CORNER.csv.", ""]
+              "to TX). RL TX and RL ANT are the return loss of TX mode at TX and at ANT, RL RX",
+              "that of RX mode at RX, all in dB. The full sweeps, with both ports' return loss",
+              f"in each mode, {START_HZ / 1e9:g} to {STOP_HZ / 1e9:g} GHz in {STEP_HZ / 1e6:g} MHz steps, "
+              "are in wideband_CORNER.csv.", ""]
     for number, (corner, where, shown) in enumerate(sections, 1):
         title = f"2.{number} {corner}, {where['vdd']:g} V, {where['temp']:g} C"
         lines += [title, "~" * len(title), "", f"The figures at {corner} are given in the following table.", ""]
