@@ -15,7 +15,7 @@ import numpy
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 sys.path.insert(0, ROOT)
-from model import extraction, geometry, netlist, parameters, ripple, switch, unit  # noqa: E402
+from model import extraction, geometry, netlist, parameters, records, ripple, switch, unit  # noqa: E402
 from model.raw import InputError  # noqa: E402
 from model.spice import SimulationError  # noqa: E402
 
@@ -23,6 +23,7 @@ CASES = os.path.join(HERE, "cases")
 CORE = os.path.join(CASES, "model_core.spice")
 EXTRACTED = os.path.join(CASES, "model_extracted.spice")
 BENCH = os.path.join(ROOT, "benches", "model_agreement.py")
+WIDEBAND = os.path.join(ROOT, "tools", "model_wideband.py")
 GHZ = 2 * math.pi * 1e9
 FF = 1e-15
 
@@ -370,6 +371,33 @@ class Bench(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("gastack_core", done.stderr)
         self.assertNotIn("il_error_db", done.stdout)
+
+
+class Records(unittest.TestCase):
+
+    def test_printed_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "command.log")
+            with open(path, "w") as stream:
+                stream.write("il_error_db = 0.0017\nnote: not a figure\nmodel_il_db = 1.1227\n")
+            self.assertEqual(records.printed(path), {"il_error_db": 0.0017, "model_il_db": 1.1227})
+        with self.assertRaises(InputError):
+            records.printed(os.path.join(CASES, "no_such.log"))
+
+    def test_wideband_records_a_failed_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out, results = os.path.join(folder, "runs"), os.path.join(folder, "results")
+            os.makedirs(os.path.join(out, "tt"))
+            with open(os.path.join(out, "tt.log"), "w") as stream:
+                stream.write("model tt: the unit-cell run failed\n")
+            done = subprocess.run([sys.executable, WIDEBAND, out, results], capture_output=True, text=True)
+            with open(os.path.join(results, "wideband.rst")) as stream:
+                summary = stream.read()
+            with open(os.path.join(results, "wideband_tt.csv")) as stream:
+                sweep = stream.read()
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("the unit-cell run failed", summary)
+        self.assertIn("failed", sweep)
 
 
 if __name__ == "__main__":
