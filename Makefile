@@ -9,7 +9,7 @@ CTRL      := build/logic/gastack_ctrl
 CORE      := build/layout/gastack_core
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic layout test check
+.PHONY: all logic layout test check compression
 
 # Whole macro and core at typical, with their figures and open rows. A
 # row missed but held in signoff/pending does not fail the build; a failed
@@ -47,6 +47,21 @@ $(CORE)_pex.spice: layout/gastack_core.tcl layout/gastack_core_pex.py cells/gast
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gastack_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s $(CORE).gds && test -s $(CORE)_magic.spice && test -s $(CORE)_junctions.txt && test -s $(CORE)_wiring.spice
 	python3 layout/gastack_core_pex.py $(CORE)_magic.spice $(CORE)_junctions.txt cells/gastack_core.spice $@
+
+# Float-FET compression and harmonic records from the ffiv bench at every
+# corner. signoff sim also exits 1 on a missed row, so the records judge
+# each run by the curves and figures it left.
+COMPRESSION_CORNERS := tt ss_hot ss_cold ff_hot
+
+compression: layout
+	rm -rf build/compression
+	mkdir -p build/compression doc/results
+	for corner in $(COMPRESSION_CORNERS); do \
+	    signoff sim $(CONFIG) ffiv --corner $$corner --samples 0 --out build/compression/$$corner \
+	        < /dev/null > build/compression/$$corner.log 2>&1; \
+	done; \
+	python3 -m model.compression doc/results/compression.rst \
+	    $(foreach corner,$(COMPRESSION_CORNERS),$(corner)=build/compression/$(corner)/spec/ffiv/$(corner))
 
 # Unit tests of the project's own measurement code
 test:
