@@ -9,7 +9,7 @@ CTRL      := build/logic/gastack_ctrl
 CORE      := build/layout/gastack_core
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all logic layout test check
+.PHONY: all logic logic-bench flow layout test check
 
 # Whole macro and core at typical, with their figures and open rows. A
 # row missed but held in signoff/pending does not fail the build; a failed
@@ -35,6 +35,14 @@ $(CTRL).vvp: $(CTRL).v
 	echo '`timescale 1ns/1ps' > build/logic/timescale.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s gastack_ctrl -o $@ \
 	    build/logic/timescale.v $(CTRL).v $(KIT_CELLS)/verilog/primitives.v $(KIT_CELLS)/verilog/sky130_fd_sc_hd.v
+
+# Controller testbench and reset test in Icarus, RTL and mapped netlist
+logic-bench: logic
+	python3 logic/bench/run.py
+
+# The kit's OpenROAD flow on the mapped netlist, in build/flow
+flow: logic
+	python3 logic/flow/run.py
 
 # Core layout, its extraction and RF wiring estimate. Magic exits 0 even
 # when the script stops on an error, so the outputs are removed first and
