@@ -8,6 +8,7 @@ from collections import namedtuple
 
 import numpy
 
+from model.netlist import cards
 from model.raw import InputError
 from model.spice import SimulationError, simulate
 
@@ -36,21 +37,10 @@ class CrossingError(Exception):
 # ==================================================================
 def netlist_lines(path):
     """Logical lines of a SPICE file, continuations joined and comments dropped."""
-    if not os.path.isfile(path):
-        raise NetlistError(f"no netlist at {path}")
-    with open(path, errors="replace") as stream:
-        physical = stream.read().splitlines()
-    lines = []
-    for line in physical:
-        line = line.split("$", 1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path} starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    try:
+        lines = cards(path)
+    except InputError as error:
+        raise NetlistError(str(error)) from None
     if not lines:
         raise NetlistError(f"{path} holds no netlist")
     return lines

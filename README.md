@@ -8,7 +8,8 @@ a negative gate and body bias from its own charge pump, and sleeps at under
 hand-written SPICE on the kit's devices, the switch core is drawn in Magic
 and simulated from its extraction, and the controller is SystemVerilog
 mapped to sky130_fd_sc_hd, simulated as the kit's cell netlists or, in the
-longest whole-macro decks, in Icarus behind kit cells.
+longest whole-macro decks, in Icarus behind kit cells. The datasheet is
+doc/datasheet.rst.
 
 ## 1 Block diagram
 
@@ -47,6 +48,17 @@ The cells are listed in the following table.
 | gastack_controller | cells/gastack_ctrl_cells.spice, cells/gastack_ctrl_cosim.spice | the mapped controller as kit cells, or in Icarus behind kit cells |
 | gastack | cells/gastack.spice | top level |
 
+The other parts of the project are listed in the following table.
+
+| Part | Files | Role |
+|---|---|---|
+| Switch model | model/ | loss, isolation and return loss from unit-FET cells at each corner, pump ripple and its line at ANT |
+| Float-FET extraction | model/ffiv.py, model/compression.py | I_DS against V_DS of one off FET with V_DS/2 on its gate and body, P1dB where the leakage crosses 0.109 V_DS/R_S, and the compression records |
+| Raw reader and runner | model/raw.py, model/spice.py | the ngspice raw reader and batch runner of every post-processor and command bench |
+| Controller testbench | logic/bench/ | self-checking Icarus testbench around a reference model, and the reset test |
+| Controller flow | logic/flow/ | the kit's OpenROAD-flow-scripts on the mapped controller, slow and fast corners |
+| Datasheet | doc/datasheet.rst, tools/plot_*.py | datasheet and the scripts of its plots |
+
 ## 2 Results
 
 The figures below come from one `make check` on 2026-12-22, run by
@@ -84,7 +96,12 @@ The locked rows are given in the following table.
 | clock_spur | largest clock line at ANT during a regulation burst | at most -70 dBm | -87.5 dBm | tt | extracted core | met (stretch) |
 | function_typical | whole macro: wake, TX tone, to RX, RX tone; worse loss | at most 1.6 dB | 1.191 dB | tt | extracted core | met |
 | function | the same at every corner | at most 1.6 dB | 1.496 dB | ss_hot | extracted core | met |
-| model_agreement, float_fet_prediction, logic_bench, logic_reset, logic_slack_slow, logic_slack_fast, logic_route | | | | | | not built yet |
+| model_agreement | model insertion loss against the transistors at the same corner | at most 0.25 dB | 0.0048 dB | ff_hot | model against extracted core | met |
+| float_fet_prediction | float-FET I-V P1dB of one off FET against its single-tone transient | at most 1 dB | 4.35 dB (3.65 to 4.35) | ss_hot | extraction against an extracted core unit | out of reach |
+| logic_bench | self-checking testbench failures, RTL and mapped netlist | 0 | 0 | one run | Icarus | met |
+| logic_reset | outputs unknown after reset | 0 | 0 | one run | Icarus | met |
+| logic_slack_slow, logic_slack_fast | worst setup or hold slack, 5 % derate | at least 0 ns | 0.610 ns, 0.149 ns | ss 1.60 V 100 C, ff 1.95 V -40 C | routed controller | met |
+| logic_route | routing DRC violations | 0 | 0 | one run | routed controller | met |
 
 A run of the core bench at tt with the schematic core in the same wrapper
 gave 0.973 dB and 42.3 dB, against 1.116 dB and 37.4 dB extracted, so the
@@ -172,7 +189,11 @@ the block benches (schematic) and the whole-macro decks (extracted core).
 
 The six rows marked out of reach stay in `signoff/pending` with their
 figures, and each carries three attempt records (doc/attempts/, named in
-signoff/gastack.toml). In the five device-voltage rows every pair above
+signoff/gastack.toml). float_fet_prediction, a locked row, is pending in
+the same way with its three records in doc/attempts/: past its knee the
+nfet_01v8 unit leaks by channel conduction that grows over volts, so the
+fundamental of its current on the line is far below the peak current that
+the method reads (doc/notes/ffiv.rst). In the five device-voltage rows every pair above
 VDD is a logic node pushed past its rail by an edge, or, for the devices
 that span the two domains, the output stage's N2 and P2, which hold
 exactly VDD in the on state, so any edge or RF tone fed onto their nodes
@@ -262,9 +283,10 @@ sequence are kept in doc/notes/gastack.rst (notes 1.15 and 1.19).
 - The controller runs in Icarus behind kit cells in the wake, system,
   sleep and spur decks (cells/gastack_ctrl_cosim.spice): the kit cells at
   every boundary pin and the Liberty load of the mapped netlist's fanout on
-  each input. Its timing is covered by the flow's slack, which is not built
-  yet. The current and supply-ramp decks keep the controller as kit cells,
-  because their figures rest on its current and its power-up states.
+  each input. Its timing is covered by the flow bench's slack at the
+  slow and fast corners. The current and supply-ramp decks keep the
+  controller as kit cells, because their figures rest on its current and
+  its power-up states.
 - KLU in every whole-macro deck, and a charge tolerance of 1 fC in the
   decks that hold the controller as kit cells (design note 1.15).
 
@@ -286,9 +308,22 @@ exits non-zero only when a run fails or a missed row is not in
 with exit status 0. On this machine it takes about 2 minutes of wall time
 and 6 minutes of processor time after the build.
 
+The records and plots of the datasheet are made by the targets in the
+following table. Each writes its results, failures too, to doc/results/
+or doc/, and each file names the runs that made it.
+
+| Command | Does |
+|---|---|
+| `make wideband` | the model bench at each corner, then the model's loss, isolation and return loss from 0.5 to 6 GHz (doc/results/wideband.rst) |
+| `make ripple` | the same model runs and the spur bench at tt, then NEG ripple and its line at ANT (doc/results/ripple.rst) |
+| `make compression` | the ffiv bench at each corner, then the float-FET compression and harmonics of the TX path (doc/results/compression.rst) |
+| `make plots` | the system bench at tt and the p1db bench at each corner, then the datasheet's plots (needs matplotlib) |
+| `make logic-bench`, `make flow` | the controller's testbench and reset test, and its OpenROAD flow, outside sign-off |
+
 The project needs ngspice 45 with its Icarus co-simulation library, Icarus
-Verilog, Yosys, Magic, Netgen, KLayout, Python 3 with NumPy, the SKY130 kit
-in `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command that judges
+Verilog, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts
+in `$FLOW_HOME`, Python 3 with NumPy (and matplotlib for the plots only),
+the SKY130 kit in `$PDK_ROOT` (sky130A), and `signoff`, the sign-off command that judges
 every row of the configurations in signoff/ against the locked limits in
 signoff/gastack.limits.toml and signoff/core.limits.toml. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
