@@ -73,8 +73,9 @@ row or run that covers it. Rows marked pending are listed in
      - Every state code reaches a safe state within four clocks; arm outputs
        cross-gated so both arms can never be on; PD must be held high while
        the supply ramps.
-     - Ramp bench (PD high and PD low); logic bench from random starts and
-       the reset test in Icarus (pending).
+     - Ramp bench (PD high and PD low); logic bench from every state code
+       as a random start, and the reset test in Icarus (rows logic_bench
+       and logic_reset).
    * - 6
      - Mode change at 1.62 V with trip at -0.70 VDD and release at
        -0.60 VDD: the hysteresis is smaller than the 0.25 V droop, so READY
@@ -91,8 +92,9 @@ row or run that covers it. Rows marked pending are listed in
      - minor
      - Budget re-split: on-resistance at most 10 ohm, 0.20 dB for pads and
        off branches, 0.25 dB for the on stack's wells.
-     - Row insertion_loss (rf bench, every corner); the model's terms
-       (pending).
+     - Row insertion_loss (rf bench, every corner); the model bench's
+       series, conductance and capacitance terms of the loss (row
+       model_agreement).
    * - 8
      - CI time: whole-macro transients over 6 us with a 10 ps maximum step
        reach about 600,000 points a run.
@@ -134,8 +136,8 @@ run that covers it.
        an open TX path, and an off gate can reach 2.4 V at 1.98 V.
      - READY is forced low combinationally whenever the TXEN pin differs
        from the settled mode. TX may be driven only while READY is high.
-     - System bench (a TXEN change after READY); TXEN edges during wake and
-       during the break in the logic bench (pending).
+     - System bench (a TXEN change after READY); TXEN edges during wake,
+       settle, active and the break in the logic bench (row logic_bench).
    * - 12
      - The pump phases had no defined idle state. Parked both low, the
        flying nodes discharge between bursts, and the next phase lifts one
