@@ -8,7 +8,7 @@ from collections import namedtuple
 
 import numpy
 
-from model.netlist import cards
+from model import netlist
 from model.raw import InputError
 from model.spice import SimulationError, simulate
 
@@ -38,7 +38,7 @@ class CrossingError(Exception):
 def netlist_lines(path):
     """Logical lines of a SPICE file, continuations joined and comments dropped."""
     try:
-        lines = cards(path)
+        lines = netlist.cards(path)
     except InputError as error:
         raise NetlistError(str(error)) from None
     if not lines:
@@ -48,28 +48,12 @@ def netlist_lines(path):
 
 def subcircuits(path):
     """{name: (ports, body lines)} of every subcircuit in path."""
-    found = {}
-    current = None
-    for line in netlist_lines(path):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise NetlistError(f"{path}: .subckt {words[1:2]} opens inside {current[0]}")
-            if len(words) < 2:
-                raise NetlistError(f"{path}: .subckt without a name")
-            ports = [word for word in words[2:] if "=" not in word]
-            current = (words[1], ports, [])
-        elif keyword == ".ends":
-            if current is None:
-                raise NetlistError(f"{path}: .ends outside a subcircuit")
-            found[current[0].lower()] = (current[1], current[2])
-            current = None
-        elif current is not None:
-            current[2].append(line)
-    if current is not None:
-        raise NetlistError(f"{path}: subcircuit {current[0]} has no .ends")
-    return found
+    try:
+        return netlist.subcircuits(netlist_lines(path), path)
+    except NetlistError:
+        raise
+    except InputError as error:
+        raise NetlistError(str(error)) from None
 
 
 def subcircuit_text(path, name):

@@ -38,21 +38,36 @@ def cards(path):
     return joined
 
 
+def subcircuits(lines, path):
+    """{lower-case name: (ports, body cards)} of every subcircuit in the cards of PATH."""
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise InputError(f"{path}: .subckt {words[1:2]} opens inside {current[0]}")
+            if len(words) < 2:
+                raise InputError(f"{path}: .subckt without a name")
+            current = (words[1], [word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise InputError(f"{path}: .ends outside a subcircuit")
+            found[current[0].lower()] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise InputError(f"{path}: subcircuit {current[0]} has no .ends")
+    return found
+
+
 def subcircuit(path, name):
     """(ports, body cards) of .subckt NAME in PATH."""
-    inside, ports, body = False, None, []
-    for card in cards(path):
-        words = card.split()
-        head = words[0].lower()
-        if head == ".subckt" and len(words) > 1 and words[1] == name:
-            inside, ports = True, [word for word in words[2:] if "=" not in word]
-        elif inside and head == ".ends":
-            return ports, body
-        elif inside:
-            body.append(card)
-    if ports is None:
+    found = subcircuits(cards(path), path)
+    if name.lower() not in found:
         raise InputError(f"{path} has no .subckt {name}")
-    raise InputError(f"{path} ends inside .subckt {name}")
+    return found[name.lower()]
 
 
 def parameters(words):
