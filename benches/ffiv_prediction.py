@@ -2,6 +2,16 @@
 # ------------------------------------------------------------------
 # ffiv_prediction.py   float-FET P1dB against a single-FET tone
 # ------------------------------------------------------------------
+"""Usage: python3 benches/ffiv_prediction.py (under signoff, once a corner)
+
+The extraction is read on a DC sweep of V_DS from -6 to +6 V. The
+transient gain of each tone level is read over the last 16 cycles of its
+hold, against the unloaded through line; a level whose gain still moves
+by more than 0.05 dB over the second half of its hold (0.01 dB beside the
+1 dB point) fails the run, as does a sweep that never compresses by 1 dB
+up to +28 dBm. p1db_error_db fails when the two P1dB figures differ by
+more than the limit."""
+
 import math
 import os
 import sys

@@ -9,7 +9,14 @@ SIGNOFF_NETLIST (the extracted core, the arm drivers and their shifters)
 and SIGNOFF_DIR set. It runs the unit cells, builds the model's parameters,
 writes them to SIGNOFF_DIR/parameters.json, simulates the switch's
 insertion loss on transistors as the rf bench does, and prints both with
-il_error_db, the larger of the two paths' differences."""
+il_error_db, the larger of the two paths' differences.
+
+Both sides are read at one AC point, 2.45 GHz, TX to ANT in TX mode and
+ANT to RX in RX mode. The figure fails when the two differ by more than
+the limit, as when the built switch is not the circuit the model reads
+from cells/gastack_core.spice (a line swapped in the wrapper, a resistor
+or capacitor the model leaves out), and a failed unit or transistor run
+fails the bench."""
 
 import os
 import sys

@@ -1,6 +1,15 @@
 # ------------------------------------------------------------------
 # run.py   Icarus runs of the controller's testbench and reset test
 # ------------------------------------------------------------------
+"""Usage: python3 logic/bench/run.py (signoff's logic bench, or make logic-bench)
+
+The testbench checks every sample of every case, RTL and mapped netlist:
+a failure is both arms on, an output unlike the reference model, or an
+unsafe state past the fourth clock of a random start. The reset test reads
+the outputs from the sample after the sixth clock with PD high, and any X
+or Z there counts as unknown. A run that does not compile, stops early or
+prints no closing line fails the bench."""
+
 import os
 import subprocess
 import sys

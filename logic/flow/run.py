@@ -1,6 +1,14 @@
 # ------------------------------------------------------------------
 # run.py   the kit's OpenROAD flow on the controller
 # ------------------------------------------------------------------
+"""Usage: python3 logic/flow/run.py (signoff's flow bench, or make flow)
+
+Slack is read after routing and extraction, the worse of setup and hold
+at each Liberty corner, and violations from the detailed router's report,
+counted again against its metrics. A negative slack or any violation
+fails its row; a corner with no constrained path, a pin that check_setup
+finds unconstrained, a missing report or a stopped flow fails the bench."""
+
 import os
 import resource
 import shutil
