@@ -86,7 +86,12 @@ READY    output     high when the path selected by TXEN is settled
 Every RF port rests at 0 V DC through the core's own resistors, so no
 blocking capacitor is needed. Each shunt stack returns to its own VSS pin
 beside it through a wide strap of thick metal. The benches drive the RF
-ports from 50 ohm through 150 fF of pad capacitance each.
+ports from 50 ohm through 150 fF of pad capacitance each, with VSS joined
+directly to the ground of the RF ports, and the RF figures are given
+under that condition. The on shunt's current returns through VSS, so any
+inductance between VSS and the ports' ground is in series with the shunt
+and lowers isolation: VSS needs a low-inductance return to the ground of
+the RF ports.
 
 3 Operating modes and sequencing
 ================================
@@ -190,7 +195,8 @@ fewer.
      -
    * - RF ports
      - 50 ohm, 2.45 GHz
-     - 150 fF of pad capacitance at each port in every bench
+     - 150 fF of pad capacitance at each port in every bench; VSS joined
+       directly to the ports' ground
 
 4.2 Figures
 -----------

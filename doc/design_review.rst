@@ -324,4 +324,10 @@ what covers them are listed in the following table.
      - Added to the wake deck's sequence figure; a missing edge makes
        dead_min fail.
      - Project rows wake_sequence and dead_time_least.
-
+   * - 26
+     - The documents did not say that the RF figures need VSS joined
+       directly to the ports' ground; inductance there sits in series with
+       the on shunt.
+     - minor
+     - Stated in the datasheet.
+     - Datasheet sections 2 and 4.1.

@@ -82,7 +82,7 @@ The locked rows are given in the following table.
 |---|---|---|---|---|---|---|
 | insertion_loss | worse of TX to ANT and ANT to RX at 2.45 GHz, wiring estimate added | at most 1.6 dB | 1.430 dB | ss_hot | extracted core | met |
 | insertion_loss (core alone) | the same, signoff/core.toml | at most 1.6 dB | 1.425 dB | ss_hot | extracted core | met |
-| isolation | TX to RX at 2.45 GHz, TX path on, shunt ground paths added | at least 20 dB | 35.16 dB | ss_hot | extracted core | met |
+| isolation | TX to RX at 2.45 GHz, TX path on, shunt ground paths added, VSS joined directly to the ports' ground | at least 20 dB | 35.16 dB | ss_hot | extracted core | met |
 | input_p1db | input 1 dB compression of the TX path, read at settled bias | at least 14 dBm | 29.56 dBm | ss_cold | extracted core | met |
 | gate_stress | peak gate-source or gate-drain voltage of any switch FET, +12 dBm, 1.98 V | at most 2.2 V | 2.032 V | ss_hot | extracted core | met |
 | wake_up | PD release to READY | at most 5 us | 1.630 us | ss_cold | extracted core | met |
