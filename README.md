@@ -241,42 +241,43 @@ sleep current at the hot crossing is the leakage noted in section 2.
 ## 4 Simulation cost
 
 `.ci/run` of a clean clone with an empty HOME (`make check`) on this
-machine took 11.8 minutes of wall time on 8 cores and 77.5 minutes of
+machine took 12.2 minutes of wall time on 8 cores and 80.6 minutes of
 processor time, against aims of 30 minutes on 8 cores and of 3.5 hours of
 processor time, so that CI ends within 120 minutes on 2 cores. The whole
-sign-off stage of signoff/gastack.toml took 647 s, and the longest runs
-are the p1db bench at ss_hot and the sleep deck, about 300 and 200 s
-each. The check before the model, the extraction and the controller's
-benches took 10.3 minutes and 69 minutes of processor time, and earlier
+sign-off stage of signoff/gastack.toml took 676 s, and the longest runs
+are the current deck at tt, the p1db bench at ss_hot and the sleep deck at
+ff_hot, about 400, 320 and 300 s. The check before the model, the
+extraction and the controller's benches took 10.3 minutes and 69 minutes
+of processor time, the one after them 11.8 and 77.5 minutes, and earlier
 checks of the project ran 25 to 45 % slower from one check to the next on
 a loaded machine. The recorded runs of the check are given in the
-following table, with each run's time from its deck's creation to its
-last log, which equals its processor time while no more runs than cores
-are going.
+following table, with each run's time from its deck's creation to its last
+log, which equals its processor time while no more runs than cores are
+going.
 
 | Bench | Runs | Simulated | Options | Controller | Seconds |
 |---|---|---|---|---|---|
-| sleep | 4 corners | 47 us, 40 us of it asleep | trtol 1, KLU, itl1 500 | Icarus | 821 |
-| system | 4 corners and tt at 1.98 V | 5.6 us | trtol 1, KLU, itl1 500 | Icarus | 538 |
-| wake | 4 corners and 10 samples | 0.7 to 1.7 us | trtol 1, KLU, itl1 500 | Icarus | 412 |
-| spur | tt | 3.5 us | trtol 1, KLU, itl1 500 | Icarus | 74 |
-| current | tt | 3.7 us | trtol 1, chgtol 1 fC, KLU | kit cells | 364 |
-| ramp_high | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 96 |
-| ramp_low | ss_cold, ff_hot | to 50 ns after READY, 1.5 to 2.6 us | trtol 1, chgtol 1 fC, KLU | kit cells | 354 |
-| p1db | 4 corners | 3 to 5 levels of 0.33 to 0.65 us | Sparse | | 1,057 |
-| osc | 4 corners | 3.8 us | | | 185 |
-| det | 4 corners and 30 samples | 25 us | | | 165 |
-| ready | 4 corners and 10 samples | 18 us and AC | | | 61 |
-| drv | 4 corners | 6.75 us, extracted switch | Gear, reltol 1e-4 | | 65 |
-| shift, pump | 4 corners each | 2.2 to 6.5 us | Gear | | 73 |
-| harmonics, stress, rf | tt, 4 corners, 4 corners | ns and AC | | | 45 |
-| ffiv | 4 corners | DC sweep, then a single-FET tone staircase | reltol 1e-6 | | 144 |
-| model | 4 corners | unit cells and the extracted switch in AC | | | 7 |
-| flow | one run | OpenROAD flow, 2 threads | | | 69 |
+| sleep | 4 corners | 47 us, 40 us of it asleep | trtol 1, KLU, itl1 500 | Icarus | 1,006 |
+| system | 4 corners and tt at 1.98 V | 5.6 us | trtol 1, KLU, itl1 500 | Icarus | 511 |
+| wake | 4 corners and 10 samples | 0.7 to 1.7 us | trtol 1, KLU, itl1 500 | Icarus | 411 |
+| spur | tt | 3.5 us | trtol 1, KLU, itl1 500 | Icarus | 59 |
+| current | tt | 3.7 us | trtol 1, chgtol 1 fC, KLU | kit cells | 397 |
+| ramp_high | ss_cold, ff_hot | 2.5 us | trtol 1, chgtol 1 fC, KLU | kit cells | 137 |
+| ramp_low | ss_cold, ff_hot | to 50 ns after READY, 1.5 to 2.6 us | trtol 1, chgtol 1 fC, KLU | kit cells | 483 |
+| p1db | 4 corners | 3 to 5 levels of 0.33 to 0.65 us | Sparse | | 981 |
+| osc | 4 corners | 3.8 us | | | 178 |
+| det | 4 corners and 30 samples | 25 us | | | 162 |
+| ready | 4 corners and 10 samples | 18 us and AC | | | 53 |
+| drv | 4 corners | 6.75 us, extracted switch | Gear, reltol 1e-4 | | 62 |
+| shift, pump | 4 corners each | 2.2 to 6.5 us | Gear | | 69 |
+| harmonics, stress, rf | tt, 4 corners, 4 corners | ns and AC | | | 37 |
+| ffiv | 4 corners | DC sweep, then a single-FET tone staircase | reltol 1e-6 | | 116 |
+| model | 4 corners | unit cells and the extracted switch in AC | | | 5 |
+| flow | one run | OpenROAD flow, 2 threads | | | 62 |
 | logic | one run | Icarus, RTL and mapped netlist | | | 3 |
-| faults of signoff/gastack.toml | 3 (shift, model and logic benches) | | | | 28 |
+| faults of signoff/gastack.toml | 3 (shift, model and logic benches) | | | | 38 |
 | signoff/core.toml | DRC, LVS, extraction, 2 benches at 4 corners, 1 fault | | | | about 60 |
-| Total | | | | | 4,620 (1.3 CPU hours, against the 3.5-hour aim) |
+| Total | | | | | 4,830 (1.3 CPU hours, against the 3.5-hour aim) |
 
 The settings that keep the whole-macro decks within the budget are the
 following. The runs that compare each with a tighter run of the same
